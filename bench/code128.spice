@@ -1,0 +1,33 @@
+Jarcap code-128 error after auto-zero: one reset and one amplify
+.include spice/jarcap_dac.spice
+.include build/seq/jarcap_seq.spice
+.include bench/harness.spice
+
+* Supplies
+Vdd vdd 0 {vdd}
+Vbuf vbuf 0 {vdd}
+
+* Reset until 500 ns, then amplify at code 128 until the rising edge at 1 us
+Vclk clk_in 0 pwl(0 {vdd} 500n {vdd} 501n 0 1u 0 1.001u {vdd})
+Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
+Vone one_in 0 {vdd}
+Vzero zero_in 0 0
+
+Xh vdd vbuf clk_in rst_in one_in zero_in zero_in zero_in zero_in zero_in zero_in zero_in out jarcap_harness
+
+.control
+save v(out) v(xh.vcm)
+tran 1n 1u
+
+* Offset in reset, error at the end of amplify
+meas tran vout_reset find v(out) at=495n
+meas tran vcm_reset find v(xh.vcm) at=495n
+meas tran vout_amplify find v(out) at=997n
+
+* Figures
+let vos_mv = (vout_reset - vcm_reset) * 1000
+let err_mv = (vout_amplify - 0.8) * 1000
+echo "vos_mv = $&vos_mv"
+echo "err_mv = $&err_mv"
+.endc
+.end

@@ -1,0 +1,57 @@
+Jarcap function: codes 0 1 64 127 128 192 254 255, one per clock
+.include spice/jarcap_dac.spice
+.include build/seq/jarcap_seq.spice
+.include bench/harness.spice
+
+* Supplies
+Vdd vdd 0 {vdd}
+Vbuf vbuf 0 {vdd}
+
+* Clock high for reset, low for amplify; codes change on the rising edge
+Vclk clk_in 0 pulse({vdd} 0 500n 1n 1n 499n 1u)
+Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
+Vd7 d7_in 0 pwl(0 0 4u 0 4.001u {vdd})
+Vd6 d6_in 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 5u 0 5.001u {vdd})
+Vd5 d5_in 0 pwl(0 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd})
+Vd4 d4_in 0 pwl(0 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd})
+Vd3 d3_in 0 pwl(0 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd})
+Vd2 d2_in 0 pwl(0 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd})
+Vd1 d1_in 0 pwl(0 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd})
+Vd0 d0_in 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0 7u 0 7.001u {vdd})
+
+Xh vdd vbuf clk_in rst_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in out jarcap_harness
+
+.control
+save v(out) v(xh.xdut.xcore.s)
+tran 1n 8u
+
+* Sample OUT 3 ns before each rising clock edge
+compose codes values 0 1 64 127 128 192 254 255
+let lsb = 1/256
+let vout = codes * 0
+let k = 0
+while k < 8
+  let tsample = 997e-9 + k * 1e-6
+  meas tran vsample find v(out) at=$&tsample
+  let vout[k] = vsample
+  let k = k + 1
+end
+let err = vout - (0.3 + codes * lsb)
+let k = 0
+while k < 8
+  let code = codes[k]
+  let vo = vout[k]
+  let em = err[k] * 1000
+  echo "code $&code: out $&vo V, error $&em mV"
+  let k = k + 1
+end
+
+* Figures
+let err_max_lsb = vecmax(abs(err)) / lsb
+let err_255_mv = err[7] * 1000
+let dnl_mid_lsb = (vout[4] - vout[3]) / lsb - 1
+echo "err_max_lsb = $&err_max_lsb"
+echo "err_255_mv = $&err_255_mv"
+echo "dnl_mid_lsb = $&dnl_mid_lsb"
+.endc
+.end

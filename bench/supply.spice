@@ -1,0 +1,27 @@
+Jarcap supply current, clocked at 1 MHz
+.include spice/jarcap_dac.spice
+.include build/seq/jarcap_seq.spice
+.include bench/harness.spice
+
+* Supplies
+Vdd vdd 0 {vdd}
+Vbuf vbuf 0 {vdd}
+
+* Clock with alternating codes 85 and 170, so every bit switches
+Vclk clk_in 0 pulse({vdd} 0 500n 1n 1n 499n 1u)
+Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
+Vodd odd_in 0 pulse(0 {vdd} 0 1n 1n 999n 2u)
+Veven even_in 0 pulse({vdd} 0 0 1n 1n 999n 2u)
+
+Xh vdd vbuf clk_in rst_in odd_in even_in odd_in even_in odd_in even_in odd_in even_in out jarcap_harness
+
+.control
+save i(vdd) v(out)
+tran 1n 6u
+
+* Average over four whole periods after the first
+meas tran iavg avg i(vdd) from=1u to=5u
+let idd_ua = -iavg * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end
