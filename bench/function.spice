@@ -22,7 +22,7 @@ Vd0 d0_in 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd} 4u {vd
 Xh vdd vbuf clk_in rst_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in out jarcap_harness
 
 .control
-save v(out) v(xh.xdut.xcore.s)
+save v(out) v(xh.xdut.s)
 tran 1n 8u
 
 * Sample OUT 3 ns before each rising clock edge

@@ -15,7 +15,7 @@ Vcode code_in 0 {vdd}
 Xh vdd vbuf clk_in rst_in code_in code_in code_in code_in code_in code_in code_in code_in out jarcap_harness
 
 .control
-save v(out) v(vdd) v(xh.xdut.ph2) v(xh.xdut.xcore.s)
+save v(out) v(vdd) v(xh.xdut.ph2) v(xh.xdut.s)
 tran 1n 3.5u
 
 * Time PH2 rises
@@ -27,7 +27,7 @@ meas tran tph2 when v(xh.xdut.ph2)=$&vhalf rise=1
 meas tran vfinal find v(out) at=3.499u
 let deviation = abs(v(out) - vfinal)
 meas tran tband when deviation=1.95e-3 cross=last
-meas tran smin min v(xh.xdut.xcore.s) from=500n to=3.5u
+meas tran smin min v(xh.xdut.s) from=500n to=3.5u
 
 * Figures
 let t_settle_ns = (tband - tph2) * 1e9

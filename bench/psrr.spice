@@ -1,0 +1,77 @@
+Jarcap PSRR: DAC held in amplify at OUT 0.30, 0.80 and 1.296 V, AC on VDD
+.include spice/jarcap_dac.spice
+.include bench/harness.spice
+
+* One DAC core held in amplify at one code
+.subckt jarcap_psrr_dut VDD code=0 vset=0
+
+* References through their 1 kOhm, as in the top
+Vrefp_src refp_src 0 1.3
+Vrefn_src refn_src 0 0.3
+Vvcm_src vcm_src 0 0.3
+Rrefp refp_src VREFP 1k
+Rrefn refn_src VREFN 1k
+Rvcm vcm_src VCM 1k
+
+* Core, held levels on the same VDD, next stage
+Xcore VDD 0 VREFP VREFN VCM S OUT PH1E PH1 PH2
++ SELP7 SELP6 SELP5 SELP4 SELP3 SELP2 SELP1 SELP0
++ SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0 jarcap_dac_core
+Xheld VDD PH1E PH1 PH2
++ SELP7 SELP6 SELP5 SELP4 SELP3 SELP2 SELP1 SELP0
++ SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0 jarcap_held ph1e=0 ph1=0 ph2=1 code={code}
+Cnext OUT 0 2p
+
+* Hold the floating summing node so that OUT sits at VCM + vset
+Vset OUT sset {vset}
+Rset sset S 1G
+.ends jarcap_psrr_dut
+
+Vdd vdd 0 dc {vdd} ac 1
+Xcode0 vdd jarcap_psrr_dut code=0 vset=0
+Xcode128 vdd jarcap_psrr_dut code=128 vset=0.5
+Xcode255 vdd jarcap_psrr_dut code=255 vset=0.99609375
+
+.control
+* Print the held levels at the operating point
+op
+foreach dut xcode0 xcode128 xcode255
+  let level = v({$dut}.out)
+  echo "level $dut OUT $&level V"
+  foreach node ph1e ph1 ph2 selp7 selp6 selp5 selp4 selp3 selp2 selp1 selp0 seln7 seln6 seln5 seln4 seln3 seln2 seln1 seln0
+    let level = v({$dut}.$node)
+    echo "level $dut $node $&level V"
+  end
+end
+
+* Supply gain to OUT at each level
+save v(xcode0.out) v(xcode128.out) v(xcode255.out)
+ac dec 10 1k 10meg
+meas ac gain_10k_0 find vdb(xcode0.out) at=10k
+meas ac gain_1m_0 find vdb(xcode0.out) at=1meg
+meas ac gain_10k_128 find vdb(xcode128.out) at=10k
+meas ac gain_1m_128 find vdb(xcode128.out) at=1meg
+meas ac gain_10k_255 find vdb(xcode255.out) at=10k
+meas ac gain_1m_255 find vdb(xcode255.out) at=1meg
+
+* Figures: the lowest rejection of the three levels
+let rejection_10k = -1 * vector(3)
+let rejection_1m = -1 * vector(3)
+let rejection_10k[0] = -gain_10k_0
+let rejection_10k[1] = -gain_10k_128
+let rejection_10k[2] = -gain_10k_255
+let rejection_1m[0] = -gain_1m_0
+let rejection_1m[1] = -gain_1m_128
+let rejection_1m[2] = -gain_1m_255
+let psrr_10k_db = vecmin(rejection_10k)
+let psrr_1m_db = vecmin(rejection_1m)
+echo "psrr_10k_code0_db = $&rejection_10k[0]"
+echo "psrr_10k_code128_db = $&rejection_10k[1]"
+echo "psrr_10k_code255_db = $&rejection_10k[2]"
+echo "psrr_1m_code0_db = $&rejection_1m[0]"
+echo "psrr_1m_code128_db = $&rejection_1m[1]"
+echo "psrr_1m_code255_db = $&rejection_1m[2]"
+echo "psrr_10k_db = $&psrr_10k_db"
+echo "psrr_1m_db = $&psrr_1m_db"
+.endc
+.end
