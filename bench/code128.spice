@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 Vbuf vbuf 0 {vdd}
 
 * Reset until 500 ns, then amplify at code 128 until the rising edge at 1 us
-Vclk clk_in 0 pwl(0 {vdd} 500n {vdd} 501n 0 1u 0 1.001u {vdd})
+Vclk clk_in 0 pwl(0 0 250n 0 251n {vdd} 500n {vdd} 501n 0 1u 0 1.001u {vdd})
 Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
 Vone one_in 0 {vdd}
 Vzero zero_in 0 0

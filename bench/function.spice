@@ -8,7 +8,9 @@ Vdd vdd 0 {vdd}
 Vbuf vbuf 0 {vdd}
 
 * Clock high for reset, low for amplify; codes change on the rising edge
-Vclk clk_in 0 pulse({vdd} 0 500n 1n 1n 499n 1u)
+Vclk clk_in clk_first pulse({vdd} 0 500n 1n 1n 499n 1u)
+* Hold CLK low for the first 250 ns, so that RST_N is released before a rising edge
+Vclk_first clk_first 0 pwl(0 {-vdd} 250n {-vdd} 251n 0)
 Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
 Vd7 d7_in 0 pwl(0 0 4u 0 4.001u {vdd})
 Vd6 d6_in 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 5u 0 5.001u {vdd})

@@ -53,14 +53,15 @@ save v(xreset_v.outa) v(xreset_v.out) i(v.xreset_i.vprobe)
 + v(xhigh_v.outa) v(xhigh_v.out) i(v.xhigh_i.vprobe)
 ac dec 40 1k 1g
 
-* Combine the two injections into the loop gain, positive at low frequency
+* Combine the two injections into the return ratio, positive at low frequency for negative feedback
 foreach state reset low high
   let tv = -v(x{$state}_v.outa) / v(x{$state}_v.out)
   let ti = -i(v.x{$state}_i.vprobe) / (i(v.x{$state}_i.vprobe) + 1)
-  let loop_{$state} = -(tv * ti - 1) / (2 + tv + ti)
+  let loop_{$state} = (tv * ti - 1) / (2 + tv + ti)
   let mag_{$state} = mag(loop_{$state})
   let phase_{$state} = 180 / pi * cph(loop_{$state})
   let dc_{$state} = db(mag_{$state}[0])
+  let sign_{$state} = real(loop_{$state}[0])
 end
 
 * Unity-gain frequency and phase there
@@ -70,6 +71,12 @@ meas ac fu_low when mag_low=1 fall=1
 meas ac ph_low find phase_low at=fu_low
 meas ac fu_high when mag_high=1 fall=1
 meas ac ph_high find phase_high at=fu_high
+
+* Refuse a loop that is positive feedback at low frequency
+if (sign_reset < 0) | (sign_low < 0) | (sign_high < 0)
+  echo "pm: a loop has positive feedback at 1 kHz"
+  quit 1
+end
 
 * Figures
 let pm_reset_deg = 180 + ph_reset

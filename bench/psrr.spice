@@ -55,22 +55,28 @@ meas ac gain_10k_255 find vdb(xcode255.out) at=10k
 meas ac gain_1m_255 find vdb(xcode255.out) at=1meg
 
 * Figures: the lowest rejection of the three levels
-let rejection_10k = -1 * vector(3)
-let rejection_1m = -1 * vector(3)
-let rejection_10k[0] = -gain_10k_0
-let rejection_10k[1] = -gain_10k_128
-let rejection_10k[2] = -gain_10k_255
-let rejection_1m[0] = -gain_1m_0
-let rejection_1m[1] = -gain_1m_128
-let rejection_1m[2] = -gain_1m_255
+let psrr_10k_code0_db = -gain_10k_0
+let psrr_1m_code0_db = -gain_1m_0
+let psrr_10k_code128_db = -gain_10k_128
+let psrr_1m_code128_db = -gain_1m_128
+let psrr_10k_code255_db = -gain_10k_255
+let psrr_1m_code255_db = -gain_1m_255
+echo "psrr_10k_code0_db = $&psrr_10k_code0_db"
+echo "psrr_10k_code128_db = $&psrr_10k_code128_db"
+echo "psrr_10k_code255_db = $&psrr_10k_code255_db"
+echo "psrr_1m_code0_db = $&psrr_1m_code0_db"
+echo "psrr_1m_code128_db = $&psrr_1m_code128_db"
+echo "psrr_1m_code255_db = $&psrr_1m_code255_db"
+let rejection_10k = vector(3)
+let rejection_1m = vector(3)
+let rejection_10k[0] = psrr_10k_code0_db
+let rejection_10k[1] = psrr_10k_code128_db
+let rejection_10k[2] = psrr_10k_code255_db
+let rejection_1m[0] = psrr_1m_code0_db
+let rejection_1m[1] = psrr_1m_code128_db
+let rejection_1m[2] = psrr_1m_code255_db
 let psrr_10k_db = vecmin(rejection_10k)
 let psrr_1m_db = vecmin(rejection_1m)
-echo "psrr_10k_code0_db = $&rejection_10k[0]"
-echo "psrr_10k_code128_db = $&rejection_10k[1]"
-echo "psrr_10k_code255_db = $&rejection_10k[2]"
-echo "psrr_1m_code0_db = $&rejection_1m[0]"
-echo "psrr_1m_code128_db = $&rejection_1m[1]"
-echo "psrr_1m_code255_db = $&rejection_1m[2]"
 echo "psrr_10k_db = $&psrr_10k_db"
 echo "psrr_1m_db = $&psrr_1m_db"
 .endc

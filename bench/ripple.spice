@@ -9,7 +9,9 @@ Vrip vdd vdd_dc pulse(-25m 25m 200n 2n 2n 498n 1u)
 Vbuf vbuf 0 {vdd}
 
 * Clock and code 128
-Vclk clk_in 0 pulse({vdd} 0 500n 1n 1n 499n 1u)
+Vclk clk_in clk_first pulse({vdd} 0 500n 1n 1n 499n 1u)
+* Hold CLK low for the first 250 ns, so that RST_N is released before a rising edge
+Vclk_first clk_first 0 pwl(0 {-vdd} 250n {-vdd} 251n 0)
 Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
 Vone one_in 0 {vdd}
 Vzero zero_in 0 0

@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 Vbuf vbuf 0 {vdd}
 
 * Reset until 500 ns, then amplify for 3 us at code 255
-Vclk clk_in 0 pwl(0 {vdd} 500n {vdd} 501n 0)
+Vclk clk_in 0 pwl(0 0 250n 0 251n {vdd} 500n {vdd} 501n 0)
 Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
 Vcode code_in 0 {vdd}
 

@@ -8,7 +8,9 @@ Vdd vdd 0 {vdd}
 Vbuf vbuf 0 {vdd}
 
 * Clock with alternating codes 85 and 170, so every bit switches
-Vclk clk_in 0 pulse({vdd} 0 500n 1n 1n 499n 1u)
+Vclk clk_in clk_first pulse({vdd} 0 500n 1n 1n 499n 1u)
+* Hold CLK low for the first 250 ns, so that RST_N is released before a rising edge
+Vclk_first clk_first 0 pwl(0 {-vdd} 250n {-vdd} 251n 0)
 Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
 Vodd odd_in 0 pulse(0 {vdd} 0 1n 1n 999n 2u)
 Veven even_in 0 pulse({vdd} 0 0 1n 1n 999n 2u)

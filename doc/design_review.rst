@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and who worked concrete cases by
+hand. The table keeps each finding, its fix and the test or run that covers it. A second reading of the plan added
+the cases R1 to R4 below it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - In reset the C_F plate pulls on VCM, which also fed INP behind the 1 kOhm source, so INP followed S through a
+       pole near 50 MHz and the reset phase margin fell to about 52 deg.
+     - serious
+     - INP takes VCM through an on-chip res_high_po and MIM low-pass (about 50 kOhm, 1 pF) inside jarcap_opamp, and
+       the C_F plate takes VCM directly.
+     - pm bench, reset loop built from the core's own network with the 1 kOhm sources, every corner (row pm_reset).
+   * - DR2
+     - At code 255 the ones' plates falling 1 V at once pull S to about -0.3 V, the off reset switch and junctions on
+       S conduct, and OUT ends low at high codes only.
+     - serious
+     - PH2D lags PH2 by at least 2 ns, so F-OUT closes before any SELN rises, and the VREFN drivers ramp the plates
+       over 60 to 100 ns.
+     - settle prints s_min_mv (lowest S in amplify at code 255) and function prints err_255_mv, every corner.
+       The ff 1.62 V 125 C crossing is not run yet (listed in signoff/pending).
+   * - DR3
+     - Charge from VDD coupled into S lands on C_F whatever the loop gain. A pair in a VDD well gives 35 to 43 dB at
+       10 kHz.
+     - serious
+     - The pair's n-well is tied to its common source, the reset switch is NMOS only and S carries no VDD-side
+       capacitance.
+     - psrr bench, every corner; design note with the well tied to VDD once.
+   * - DR4
+     - Settling measured against the end of a normal amplify phase read 441 ns where the true 0.5 LSB time was
+       513 ns.
+     - serious
+     - Amplify is held for 3 us at code 255 and t_settle_ns is measured against OUT at 3 us.
+     - settle bench; design note with the op-amp bias cut once, which moves the figure past 450 ns.
+   * - DR5
+     - A start-up ratio whose denominator came from an operating point passed with the bias off (2 pA over 2 pA).
+     - serious
+     - The denominator comes from a forced-on transient, and no ratio is printed when either current is under 2 uA.
+     - startup bench, and the planted fault tests/faults/startup_open.patch aimed at startup_1us.
+   * - DR6
+     - CI's CPU time came to about 300 CPU-minutes, past the 2-core limit.
+     - serious
+     - code128 runs one reset and one amplify, the model runs its benches in one ngspice session, and faults aim at
+       short benches.
+     - CPU table in doc/cpu_time.md from the run folders of a whole CI run (at most 160 CPU-minutes).
+   * - DR7
+     - A model built on the small-signal gain differs from the transistors by 0.66 to 1.2 mV at code 255.
+     - moderate
+     - The model solves the charge equation with the DC transfer Vd(VOUT) from a servo sweep.
+     - Model unit test on a parabolic gain curve and agree at codes 240 to 255. Not built yet (listed).
+   * - DR8
+     - With no clock history the operating point can leave SELN7 and SELP7 mid-rail, and PSRR reads about 6 dB.
+     - moderate
+     - AC benches hold PH and SEL through kit buffers on the same VDD and print each level at the operating point.
+     - pm and psrr benches (jarcap_held in bench/harness.spice); psrr prints every PH, SEL and OUT level.
+   * - DR9
+     - At ss_cold the code-255 allocations added to 4.0 mV, over the 3.9 mV function limit.
+     - moderate
+     - Code 255 is budgeted (gain term 0.85 mV, ratio 0.05 %, settling 0.5 mV, switch charge 0.5 mV, leakage 0.2 mV).
+     - function bench prints err_255_mv at every corner.
+   * - R1
+     - The agreement codes 240 to 255 keep B7 to B4 at one in every code, so equal and opposite errors in two upper
+       bits cancel and DNL at the carries is never compared.
+     - serious
+     - The agree codes straddle every upper-bit carry: 0, 1, 31, 32, 63, 64, 127, 128, 191, 192, 223, 224, 239,
+       240, 254 and 255.
+     - agree bench. Not built yet (listed).
+   * - R2
+     - With no edge for D, a code that changes on the CLK rising edge could be captured half old and half new.
+     - serious
+     - The code register captures D on the falling edge of CLK, while PH1 is still high, and the benches change D
+       on the rising edge.
+     - function, code128 and seq_gaps change D on CLK rise; logic and flow constrain setup and hold later (listed).
+   * - R3
+     - The non-overlap gaps are never checked on the routed sequencer, where the flow can strip or resize the delay
+       cells.
+     - serious
+     - The delay cells carry keep attributes. The routed netlist must also keep them, and the flow must fail on a
+       gap under 2 ns at the fast corner.
+     - seq_gaps bench on the synthesised netlist at every corner (row phase_gap). The routed netlist is not built
+       yet (listed).
+   * - R4
+     - A PSRR bench at mid-scale can pass while code 255 at ss_cold gives about 47 dB.
+     - serious
+     - psrr holds codes 0, 128 and 255 (OUT 0.30, 0.80 and 1.296 V) and prints the lowest PSRR at each frequency.
+     - psrr bench, every corner.

@@ -1,0 +1,75 @@
+* Jarcap op-amp
+
+.subckt jarcap_opamp VDD VSS INP INN OUT IBIAS
+
+* Input low-pass
+XRf INP INPF VSS sky130_fd_pr__res_high_po w=1 l=138  ; about 50 kOhm
+XCf INPF VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; about 1 pF
+
+* Bias diode and mirrors
+XPd IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; unit PMOS, Vdsat near 0.12 V at 10 uA
+XPt1 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; tail unit, 4 units give 40 uA
+XPt2 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; tail unit, 4 units give 40 uA
+XPt3 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; tail unit, 4 units give 40 uA
+XPt4 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; tail unit, 4 units give 40 uA
+XPl1 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
+XPl2 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
+XPl3 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
+XPl4 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
+XPl5 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
+XPl6 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
+XPl7 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
+XPl8 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
+XPl9 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
+XPl10 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
+XPl11 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
+XPl12 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
+
+* Input pair with source degeneration, body on TAIL
+* The degeneration sets gm near 9 times the drain current over 1 V, so the slew rate keeps up with the
+* bandwidth while the wide pair stays in weak inversion for headroom at 0.3 V input.
+XRsa TAIL SA VSS sky130_fd_pr__res_high_po w=1 l=7  ; about 2.6 kOhm
+XRsb TAIL SB VSS sky130_fd_pr__res_high_po w=1 l=7  ; about 2.6 kOhm
+XPa1 D1 INN SA TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+XPa2 D1 INN SA TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+XPa3 D1 INN SA TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+XPa4 D1 INN SA TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+XPa5 D1 INN SA TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+XPa6 D1 INN SA TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+XPa7 D1 INN SA TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+XPa8 D1 INN SA TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+XPb1 N1 INPF SB TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+XPb2 N1 INPF SB TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+XPb3 N1 INPF SB TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+XPb4 N1 INPF SB TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+XPb5 N1 INPF SB TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+XPb6 N1 INPF SB TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+XPb7 N1 INPF SB TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+XPb8 N1 INPF SB TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; pair finger, wide for a low Vsg at ss cold
+
+* First-stage mirror
+XNa D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; long mirror for first-stage gain
+XNb N1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; long mirror for first-stage gain
+
+* Second stage
+XN6_1 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; second-stage finger, L = 1 for gain at the rails
+XN6_2 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; second-stage finger, L = 1 for gain at the rails
+XN6_3 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; second-stage finger, L = 1 for gain at the rails
+XN6_4 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; second-stage finger, L = 1 for gain at the rails
+XN6_5 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; second-stage finger, L = 1 for gain at the rails
+XN6_6 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; second-stage finger, L = 1 for gain at the rails
+
+* Compensation
+XRz N1 NZ VSS sky130_fd_pr__res_high_po w=1 l=12  ; about 4.3 kOhm, zero placed for the 7 pF reset load
+XCc NZ OUT sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3  ; about 1.3 pF, bottom plate on OUT
+
+* Estimated wire loads
+Cw_inpf INPF VSS 10f  ; estimated wire load
+Cw_tail TAIL VSS 10f  ; estimated wire load
+Cw_d1 D1 VSS 5f  ; estimated wire load
+Cw_n1 N1 VSS 10f  ; estimated wire load
+Cw_out OUT VSS 20f  ; estimated wire load
+Cw_ibias IBIAS VSS 10f  ; estimated wire load
+Cw_inn INN VSS 3f  ; estimated wire load
+
+.ends jarcap_opamp
