@@ -3,16 +3,24 @@
 .subckt jarcap_bias VDD VSS IBIAS
 
 * PMOS mirror
-XPm1 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; same unit as the op-amp mirrors
-XPm2 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; same unit as the op-amp mirrors
+XPm1 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; L = 4 for low gds, same W/L as the op-amp unit
+XPm2 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; L = 4 for low gds, same W/L as the op-amp unit
 
 * NMOS pair and resistor
-XNm1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; unit NMOS, moderate inversion at 10 uA
-XNm2_1 VP VN NR VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; one of 4 units that set the multiplier
-XNm2_2 VP VN NR VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; one of 4 units that set the multiplier
-XNm2_3 VP VN NR VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; one of 4 units that set the multiplier
-XNm2_4 VP VN NR VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; one of 4 units that set the multiplier
-XR NR VSS VSS sky130_fd_pr__res_high_po w=1 l=15  ; sets the current
+XNm1 N1S VN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; unit NMOS, L = 4 for low gds
+XNm2_1 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; one of 4 units that set the multiplier
+XNm2_2 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; one of 4 units that set the multiplier
+XNm2_3 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; one of 4 units that set the multiplier
+XNm2_4 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; one of 4 units that set the multiplier
+XR NR VSS VSS sky130_fd_pr__res_high_po w=1 l=14  ; about 4.5 kOhm, sets 10 uA at tt
+
+* NMOS cascodes
+* Cascode Nm2 and the output sink, because their drains follow VDD through the PMOS diodes. Nm1 gets the same
+* cascode so that all three drains sit near 0.17 V and the output stays 1:1.
+XNc1 VN VC N1S VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; cascode, low Vgs for headroom
+XNc2 VP VC N2S VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; cascode, low Vgs for headroom
+XPc VC VP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; quarter copy, about 2.5 uA for VC
+XNcd VC VC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; weak diode, VC one Vdsat above a cascode Vgs
 
 * Off-state shunt on VN
 * Without this shunt, leakage alone starts the reference at ff hot during a slow supply ramp.
@@ -20,7 +28,8 @@ XR NR VSS VSS sky130_fd_pr__res_high_po w=1 l=15  ; sets the current
 XRh VN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000  ; about 1 MOhm, 0.6 uA when on
 
 * Output sink
-XNo IBIAS VN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; copy of Nm1 for a 1:1 output
+XNo OC VN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; copy of Nm1 for a 1:1 output
+XNoc IBIAS VC OC VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; cascode, holds No against the VDD-following IBIAS
 
 * Start-up
 * SU rises with VDD while VN is low, and Nsu then pulls VP down. Once the reference runs, Nsk holds SU near VSS.
@@ -38,5 +47,9 @@ Cw_vp VP VSS 10f  ; estimated wire load
 Cw_nr NR VSS 5f  ; estimated wire load
 Cw_su SU VSS 5f  ; estimated wire load
 Cw_ibias IBIAS VSS 5f  ; estimated wire load
+Cw_vc VC VSS 5f  ; estimated wire load
+Cw_n1s N1S VSS 5f  ; estimated wire load
+Cw_n2s N2S VSS 5f  ; estimated wire load
+Cw_oc OC VSS 5f  ; estimated wire load
 
 .ends jarcap_bias

@@ -6,12 +6,8 @@
 XRf INP INPF VSS sky130_fd_pr__res_high_po w=1 l=138  ; about 50 kOhm
 XCf INPF VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; about 1 pF
 
-* Bias diode and mirrors
+* Bias diode and load mirror
 XPd IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; unit PMOS, Vdsat near 0.12 V at 10 uA
-XPt1 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; tail unit, 4 units give 40 uA
-XPt2 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; tail unit, 4 units give 40 uA
-XPt3 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; tail unit, 4 units give 40 uA
-XPt4 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; tail unit, 4 units give 40 uA
 XPl1 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
 XPl2 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
 XPl3 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
@@ -24,6 +20,18 @@ XPl9 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 p
 XPl10 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
 XPl11 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
 XPl12 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; load unit, 12 units give 120 uA with Vdsat under 0.15 V
+
+* Tail
+* Stack two L = 1 devices for each tail unit rather than one longer device. The stack keeps the diode's L, so the
+* ratio holds at every corner, and it halves the tail current's supply ripple that the pair couples onto INN.
+XPt1a TAILM IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; upper half of a 10 uA tail unit
+XPt1b TAIL IBIAS TAILM VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; lower half of a 10 uA tail unit
+XPt2a TAILM IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; upper half of a 10 uA tail unit
+XPt2b TAIL IBIAS TAILM VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; lower half of a 10 uA tail unit
+XPt3a TAILM IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; upper half of a 10 uA tail unit
+XPt3b TAIL IBIAS TAILM VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; lower half of a 10 uA tail unit
+XPt4a TAILM IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; upper half of a 10 uA tail unit
+XPt4b TAIL IBIAS TAILM VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; lower half of a 10 uA tail unit
 
 * Input pair with source degeneration, body on TAIL
 * The degeneration sets gm near 9 times the drain current over 1 V, so the slew rate keeps up with the
@@ -66,6 +74,7 @@ XCc NZ OUT sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3  ; about 1.3 pF, bottom plat
 * Estimated wire loads
 Cw_inpf INPF VSS 10f  ; estimated wire load
 Cw_tail TAIL VSS 10f  ; estimated wire load
+Cw_tailm TAILM VSS 10f  ; estimated wire load
 Cw_d1 D1 VSS 5f  ; estimated wire load
 Cw_n1 N1 VSS 10f  ; estimated wire load
 Cw_out OUT VSS 20f  ; estimated wire load
