@@ -34,19 +34,20 @@ array: | check-tools
 	tclsh spice/gen_array.tcl
 
 # Run the whole DAC at tt and print its output per code
-function: $(SEQ_NETLIST)
+function: $(SEQ_NETLIST) | check-tools
 	signoff sim signoff/jarcap.toml function --corner tt
 
 tcltests: | check-tools
 	tclsh tests/all.tcl
 
-signoff: $(SEQ_NETLIST)
+signoff: $(SEQ_NETLIST) | check-tools
 	signoff run signoff/jarcap.toml
 
 # Everything CI runs
-test: $(SEQ_NETLIST) tcltests
+test: $(SEQ_NETLIST) tcltests | check-tools
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	echo "== CPU time of the sign-off runs"; tclsh tools/cpu_table.tcl || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

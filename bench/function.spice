@@ -25,7 +25,7 @@ Xh vdd vbuf clk_in rst_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in out ja
 
 .control
 save v(out) v(xh.xdut.s)
-tran 1n 8u
+tran 5n 8u
 
 * Sample OUT 3 ns before each rising clock edge
 compose codes values 0 1 64 127 128 192 254 255

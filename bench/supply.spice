@@ -19,7 +19,7 @@ Xh vdd vbuf clk_in rst_in odd_in even_in odd_in even_in odd_in even_in odd_in ev
 
 .control
 save i(vdd) v(out)
-tran 1n 6u
+tran 5n 6u
 
 * Average over four whole periods after the first
 meas tran iavg avg i(vdd) from=1u to=5u

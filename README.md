@@ -1,0 +1,109 @@
+# Jarcap
+
+Jarcap is an 8-bit reference DAC for a buck converter on SKY130. From a VID code it sets the buck's voltage target,
+VOUT = VREFN + code/256 x (VREFP - VREFN), from 0.300 V to 1.296 V in 3.906 mV steps, refreshed once per clock of
+1 MHz. It runs from one supply of 1.62 to 1.98 V over -40 to 125 C, on 1.8 V devices.
+
+The stage is an offset-compensated, parasitic-insensitive charge-scaling DAC. A binary array of MIM units feeds an
+op-amp whose feedback capacitor C_F equals the whole array. In reset the op-amp sits in unity feedback and C_F
+stores its offset, while every bottom plate sits at VREFP. In amplify C_F's free plate moves to OUT and the ones'
+plates ramp to VREFN, so the offset cancels to first order and the top plates, which face the summing node, see no
+parasitic error.
+
+## Block diagram
+
+```
+ VREFP 1.3 V, VREFN 0.3 V, VCM 0.3 V (each through 1 kOhm)     CLK 1 MHz, RST_N, D7..D0
+        |                                                          |
+        |                                   jarcap_seq: code register (CLK fall), PH1E PH1 PH2,
+        |                                   PH2D, SELP7..0, SELN7..0 (sky130_fd_sc_hd)
+        |                                                          |
+ jarcap_switches: VREFP gates, slope-limited VREFN drivers, reset switch S-OUT (PH1E),
+                  C_F switches F-VCM (PH1) and F-OUT (PH2)
+        | B7..B0                       | S                      | F
+ jarcap_array: 255 binary units + 1 terminating unit (BT = VREFP) + C_F of 256 units, dummies
+                                       | S = INN
+ VCM -> 50 kOhm / 1 pF -> INP   jarcap_opamp (two-stage Miller) ---> OUT ---> 2 pF next stage
+                                       ^ IBIAS
+                                jarcap_bias (beta multiplier, start-up)
+```
+
+## Results
+
+Every figure below comes from the schematic (transistor-level blocks with estimated wire loads, the synthesised
+sequencer on the kit's transistor-level cells), in the run `signoff run signoff/jarcap.toml` that CI makes. The run
+leaves its tables in build/signoff/jarcap/spec/table.md. The array and C_F are not drawn yet, so no figure comes from
+an extracted layout.
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| function error, codes 0 1 64 127 128 192 254 255 | at most 1 LSB | 0.20 LSB | 0.13 LSB | 0.31 LSB | function, schematic |
+| error at code 255 | printed | 0.18 mV | 0.12 mV | 0.26 mV | function, schematic |
+| code-128 error after auto-zero, 20 seeds | within 3.9 mV | 0.29 to 0.73 mV | 0.16 to 0.58 mV | 0.49 to 0.95 mV | code128, schematic |
+| op-amp offset before auto-zero, 20 seeds | printed | -5.3 to 2.5 mV | -4.9 to 2.9 mV | -6.5 to 1.2 mV | code128, schematic |
+| full-scale settling to 0.5 LSB | at most 450 ns | 217 ns | 224 ns | 170 ns | settle, schematic |
+| lowest S in amplify, code 255 | printed | 131 mV | 185 mV | 82 mV | settle, schematic |
+| phase margin, reset | at least 55 deg | 72.4 deg | 72.9 deg | 70.3 deg | pm, schematic |
+| phase margin, amplify (OUT 0.30 and 1.30 V) | at least 55 deg | 92.6 deg | 94.0 deg | 90.8 deg | pm, schematic |
+| bias start-up, 1 us and 1 ms ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup, schematic |
+| PSRR at 10 kHz, lowest of codes 0 128 255 | at least 50 dB | 63.8 dB | 61.1 dB | 62.6 dB | psrr, schematic |
+| PSRR at 1 MHz, lowest of codes 0 128 255 | at least 15 dB (stretch 25) | 50.5 dB | 46.9 dB | 52.3 dB | psrr, schematic |
+| supply current, clocked | at most 350 uA | 198 uA | tt only | tt only | supply, schematic |
+| OUT disturbance, 50 mVpp 1 MHz ripple | printed | 17.0 mV | 20.7 mV | 6.0 mV | ripple, schematic |
+| smallest phase gap | at least 2 ns | 3.3 ns | 5.5 ns | 2.5 ns | seq_gaps, schematic |
+
+DNL, INL and the agreement of the model with the transistors need the real-number model, which is not built yet.
+The same holds for the logic bench and the OpenROAD flow of the sequencer. These rows, and every other open item,
+are listed in signoff/pending, which CI prints.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREFP, VREFN | input | 1.3 V and 0.3 V references |
+| VCM | input | summing-node common mode, 0.3 V, equal to VREFN |
+| CLK | input | 1 MHz, reset phase while high, amplify while low |
+| RST_N | input | low: reset phase held with code 0, so OUT = VCM |
+| D7..D0 | input | code, captured on the falling edge of CLK. Change D on the rising edge. The code flop's Liberty gives a setup and hold of at most 1.5 ns to that edge at ss, 1.60 V, -40 C. |
+| OUT | output | VREFN + code/256 x (VREFP - VREFN), valid at the end of amplify, into 2 pF |
+
+Amplify starts only at a falling CLK edge that follows a rising one after RST_N rises, so the first amplify phase
+is always whole.
+
+## Phases
+
+| phase | S-OUT (PH1E) | F-VCM (PH1) | F-OUT (PH2) | bottom plates |
+|---|---|---|---|---|
+| reset | on | on | off | all at VREFP |
+| leaving reset | opens first | opens second | closes third | ones leave VREFP at PH1 |
+| amplify | off | off | on | ones ramp to VREFN from PH2D, at least 2 ns after PH2 |
+| leaving amplify | closes with PH1 | closes 2 ns after PH2 opens | opens first | ones back to VREFP at PH1 |
+
+## Getting started
+
+You need these tools on PATH: `signoff` (the project's sign-off command), ngspice 45, Yosys with read_slang, and
+tclsh with tcllib and tcltest. PDK_ROOT must hold sky130A (default /opt/pdk). A missing tool or kit stops `make`
+with a message.
+
+| command | what it does |
+|---|---|
+| `make` | synthesises the sequencer and runs the whole DAC at tt, printing OUT and its error at each code |
+| `make test` | what CI runs: the Tcl tests, `signoff run` on each configuration in signoff/, the CPU table and signoff/pending |
+| `make array` | types out spice/jarcap_array.spice again from spice/gen_array.tcl |
+
+`.ci/run` installs the Debian packages that it needs, builds everything from source and calls `make test`.
+Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list.
+
+## Project layout
+
+| folder | contents |
+|---|---|
+| spice/ | blocks, one a file, and the array's generator |
+| rtl/, synth/ | sequencer and its Yosys synthesis with the SPICE netlist writer |
+| bench/ | ngspice decks for the sign-off rows |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | Tcl tests, and planted faults in tests/faults/ |
+| tools/ | CPU table of a sign-off run |
+| doc/ | design notes, design review, CPU time |
