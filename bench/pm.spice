@@ -48,6 +48,17 @@ Xhigh_v vdd jarcap_pm_loop ph1e=0 ph1=0 ph2=1 code=255 vset=1.0 vac=1
 Xhigh_i vdd jarcap_pm_loop ph1e=0 ph1=0 ph2=1 code=255 vset=1.0 iac=1
 
 .control
+* Print the held levels at the operating point
+op
+foreach loop xreset_v xlow_v xhigh_v
+  let level = v({$loop}.out)
+  echo "level $loop OUT $&level V"
+  foreach node ph1e ph1 ph2 selp7 selp6 selp5 selp4 selp3 selp2 selp1 selp0 seln7 seln6 seln5 seln4 seln3 seln2 seln1 seln0
+    let level = v({$loop}.$node)
+    echo "level $loop $node $&level V"
+  end
+end
+
 save v(xreset_v.outa) v(xreset_v.out) i(v.xreset_i.vprobe)
 + v(xlow_v.outa) v(xlow_v.out) i(v.xlow_i.vprobe)
 + v(xhigh_v.outa) v(xhigh_v.out) i(v.xhigh_i.vprobe)

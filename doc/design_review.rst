@@ -52,7 +52,7 @@ the cases R1 to R4 below it.
      - serious
      - code128 runs one reset and one amplify, the model runs its benches in one ngspice session, and faults aim at
        short benches.
-     - CPU table in doc/cpu_time.md from the run folders of a whole CI run (at most 160 CPU-minutes).
+     - CPU table in doc/cpu_time.md from the run folders of the last whole CI run (at most 160 CPU-minutes), written by tools/cpu_table.tcl, which CI also prints.
    * - DR7
      - A model built on the small-signal gain differs from the transistors by 0.66 to 1.2 mV at code 255.
      - moderate
@@ -62,7 +62,7 @@ the cases R1 to R4 below it.
      - With no clock history the operating point can leave SELN7 and SELP7 mid-rail, and PSRR reads about 6 dB.
      - moderate
      - AC benches hold PH and SEL through kit buffers on the same VDD and print each level at the operating point.
-     - pm and psrr benches (jarcap_held in bench/harness.spice); psrr prints every PH, SEL and OUT level.
+     - pm and psrr benches (jarcap_held in bench/harness.spice), which print every PH, SEL and OUT level at the operating point, every corner.
    * - DR9
      - At ss_cold the code-255 allocations added to 4.0 mV, over the 3.9 mV function limit.
      - moderate

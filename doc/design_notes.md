@@ -22,6 +22,23 @@ Rz was raised from 1.4 to 4.3 kOhm, which gives 66 deg in the op-amp's own deck.
 **Long, narrow PMOS.** A pfet_01v8 of W = 0.42 um and L = 20 um stops ngspice at ss with the BSIM error "Pclm not
 positive". The start-up pull-up stack uses L = 8 um devices instead.
 
+**Supply rejection.** The first cut gave 48.5 dB at 10 kHz in the psrr bench at tt, under the 50 dB row. Feeding
+one block at a time from a quiet supply showed two paths that add in phase. The bias output current moved by 27 %/V
+with VDD, and the op-amp's tail node followed VDD at -28 dB, so the pair's gate capacitance to its well and sources
+coupled that ripple into S, where it lands on C_F whatever the loop gain. The bias now has L = 4 um devices and
+cascoded sinks (1.9 %/V at tt), and each tail unit is two W = 40 um, L = 1 um devices in series, which keeps the
+mirror ratio and brings the tail ripple to -45 dB. The row then reads 63.8 dB at tt and 61.1 dB at ss_cold.
+
+**Pair well on VDD (DR3).** To confirm the coupling path, the pair's wells were tied to VDD once in a copy of the
+psrr deck at tt (schematic). PSRR at 10 kHz fell from 63.8 dB to 28.9 dB, and at 1 MHz from 50.5 dB to 25.9 dB. The
+well stays tied to the pair's common source.
+
+**Settling check with a slow op-amp (DR4).** The settle bench was run once at tt on a copy whose Miller capacitor was
+raised 3.6 times, which cut the reset loop's unity-gain frequency from 14.6 MHz to 5.1 MHz. t_settle_ns read 484 ns,
+past the 450 ns row, so the bench catches an op-amp that settles too slowly. Cutting the bias resistor's value was
+tried first, but the cascoded reference held its current and the GBW fell only to 10 MHz, so that copy did not give a
+clean case.
+
 ## Bias
 
 **Start from leakage.** With the start-up branch cut, the reference still started from junction leakage on the 1 ms
@@ -52,3 +69,30 @@ on OUT, which gives 1.1 kOhm at that point.
 
 **Reset switch size.** W = 1.5 um gave 686 Ohm at tt. W = 2.2 um meets 500 Ohm at tt, but then its channel charge,
 about half of it gate overlap, puts 0.80 mV on OUT against the 0.5 mV allocation.
+
+## Sequencer
+
+**Delay cell model at ss_cold.** dlygate4sd3_1 stops ngspice at ss and -40 C with a fatal BSIM4 parameter error in
+its long hvt PMOS, with the sign-off model set too.
+
+**Whole-DAC run time.** The first delay chains were 18 dlymetal6s6s_1 a gap (72 cells, 864 transistors), and the
+function deck at 1 ns steps took 16 minutes at tt. The chains now use 8 clkdlybuf4s50_1 a gap, and the long decks
+take steps of up to 5 ns, so the function deck takes about 2 minutes. The step change moved no printed output by more
+than 0.5 uV.
+
+**Port order.** read_slang lists D1 second in the module's port list, and Yosys keeps no source port order. The
+SPICE writer takes the port order as arguments and checks it against the module, so build/seq/jarcap_seq.v must be
+instantiated by name only.
+
+**Icarus delays.** The kit's functional Verilog models give the delay cells zero delay, so phase order can only be
+checked on transistors (seq_gaps) or with a delay model of the cell.
+
+## Benches
+
+**Loop-gain sign.** The first pm deck negated the return ratio of the Tian probe and printed 252 deg. The return
+ratio is positive at low frequency for negative feedback, and the deck now refuses a loop whose ratio at 1 kHz is
+negative.
+
+**Release of RST_N.** The sequencer starts amplify only after a rising CLK edge that follows RST_N, and the first
+benches released RST_N while CLK was already high, so their first amplify phase never came. The benches hold CLK low
+for the first 250 ns.
