@@ -3,13 +3,8 @@
 * References through 1 kOhm, kit buffers on the digital inputs, 2 pF next stage
 .subckt jarcap_harness VDD VBUF CLK_IN RST_IN D7_IN D6_IN D5_IN D4_IN D3_IN D2_IN D1_IN D0_IN OUT
 
-* Reference sources and their 1 kOhm
-Vrefp_src refp_src 0 1.3
-Vrefn_src refn_src 0 0.3
-Vvcm_src vcm_src 0 0.3
-Rrefp refp_src VREFP 1k
-Rrefn refn_src VREFN 1k
-Rvcm vcm_src VCM 1k
+* References through their 1 kOhm
+Xrefs VREFP VREFN VCM jarcap_refs
 
 * Digital inputs through kit buffers on the bench supply
 Xbuf_clk CLK_IN 0 0 VBUF VBUF CLK sky130_fd_sc_hd__buf_2
@@ -27,6 +22,16 @@ Xbuf_d0 D0_IN 0 0 VBUF VBUF D0 sky130_fd_sc_hd__buf_2
 Xdut VDD 0 VREFP VREFN VCM CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 OUT jarcap_dac
 Cnext OUT 0 2p
 .ends jarcap_harness
+
+* Bench references, each through 1 kOhm
+.subckt jarcap_refs VREFP VREFN VCM
+Vrefp_src refp_src 0 1.3
+Vrefn_src refn_src 0 0.3
+Vvcm_src vcm_src 0 0.3
+Rrefp refp_src VREFP 1k
+Rrefn refn_src VREFN 1k
+Rvcm vcm_src VCM 1k
+.ends jarcap_refs
 
 * Held control levels for the AC decks, through kit buffers on the DAC supply
 .subckt jarcap_held VDD PH1E PH1 PH2 SELP7 SELP6 SELP5 SELP4 SELP3 SELP2 SELP1 SELP0

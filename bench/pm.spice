@@ -5,13 +5,8 @@ Jarcap phase margin: reset and amplify loops with a Tian probe at the op-amp out
 * One loop as wired in the core, broken between the op-amp and OUT
 .subckt jarcap_pm_loop VDD ph1e=1 ph1=1 ph2=0 code=0 vset=0 vac=0 iac=0
 
-* References through their 1 kOhm, as in the top
-Vrefp_src refp_src 0 1.3
-Vrefn_src refn_src 0 0.3
-Vvcm_src vcm_src 0 0.3
-Rrefp refp_src VREFP 1k
-Rrefn refn_src VREFN 1k
-Rvcm vcm_src VCM 1k
+* References through their 1 kOhm, as in the whole-DAC decks
+Xrefs VREFP VREFN VCM jarcap_refs
 
 * Op-amp, bias and network
 Xamp VDD 0 VCM S OUTA IBIAS jarcap_opamp

@@ -5,13 +5,8 @@ Jarcap PSRR: DAC held in amplify at OUT 0.30, 0.80 and 1.296 V, AC on VDD
 * One DAC core held in amplify at one code
 .subckt jarcap_psrr_dut VDD code=0 vset=0
 
-* References through their 1 kOhm, as in the top
-Vrefp_src refp_src 0 1.3
-Vrefn_src refn_src 0 0.3
-Vvcm_src vcm_src 0 0.3
-Rrefp refp_src VREFP 1k
-Rrefn refn_src VREFN 1k
-Rvcm vcm_src VCM 1k
+* References through their 1 kOhm, as in the whole-DAC decks
+Xrefs VREFP VREFN VCM jarcap_refs
 
 * Core, held levels on the same VDD, next stage
 Xcore VDD 0 VREFP VREFN VCM S OUT PH1E PH1 PH2
