@@ -3,8 +3,8 @@
 The table below was written by `tclsh tools/cpu_table.tcl` from the run folders of the last whole `.ci/run`, made in a
 fresh clone of the project on an 8-core machine (build/signoff/jarcap of that clone). Each run is one ngspice
 process on one thread, timed from its command file to the last write of its log, so a figure is wall-clock time and
-an upper bound on its CPU time. The limit is 160 CPU-minutes for the whole run. The tables are regenerated and
-printed by every `make test`.
+an upper bound on its CPU time. The limit is 160 CPU-minutes for the whole run. The same table is
+printed at the end of every `make test`.
 
 | bench | runs | seconds each | total seconds |
 |---|---|---|---|
