@@ -65,7 +65,7 @@ are listed in signoff/pending, which CI prints.
 | VCM | input | summing-node common mode, 0.3 V, equal to VREFN |
 | CLK | input | 1 MHz, reset phase while high, amplify while low |
 | RST_N | input | low: reset phase held with code 0, so OUT = VCM |
-| D7..D0 | input | code, captured on the falling edge of CLK. Change D on the rising edge. The code flop's Liberty gives a setup and hold of at most 1.5 ns to that edge at ss, 1.60 V, -40 C. |
+| D7..D0 | input | code, captured on the falling edge of CLK. Change D on the rising edge. Over its whole slew range at ss, 1.60 V, -40 C, the code flop's Liberty asks at most 3.0 ns of setup and 2.5 ns of hold to that edge. |
 | OUT | output | VREFN + code/256 x (VREFP - VREFN), valid at the end of amplify, into 2 pF |
 
 Amplify starts only at a falling CLK edge that follows a rising one after RST_N rises, so the first amplify phase
