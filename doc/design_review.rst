@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it and who worked concrete cases by
 hand. The table keeps each finding, its fix and the test or run that covers it. A second reading of the plan added
-the cases R1 to R4 below it.
+the cases R1 to R4 below it. The figures in the failing-case column are the readers' hand estimates, not results of
+a run. The runs that cover each case are named in the last column, and their figures are in the README.
 
 .. list-table::
    :header-rows: 1

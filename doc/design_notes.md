@@ -1,7 +1,10 @@
 # Design notes
 
-Each note records a design failure met while Jarcap was built, with its cause and the fix. Figures are from the
-schematic unless a note says otherwise.
+Each note records a design failure met while Jarcap was built, with its cause and the fix. Every figure is from the
+schematic. Figures in the op-amp, bias and switch notes come from each block's own test decks at the corner named,
+which drive the block alone and are not kept in the project. Figures that name a sign-off bench (psrr, settle,
+function) come from that bench, run with `signoff sim` at the corner named or from a copy of its run deck changed as
+the note says. The sign-off figures of the finished design are in the README.
 
 ## Op-amp
 
