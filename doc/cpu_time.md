@@ -7,17 +7,18 @@ an upper bound on its CPU time. The limit is 160 CPU-minutes for the whole run. 
 printed at the end of every `make test`.
 
 | bench | runs | seconds each | total seconds |
+| bench | runs | seconds each | total seconds |
 |---|---|---|---|
-| code128 | 60 | 20 to 39 | 1632 |
-| fault startup_open: startup | 3 | 1 to 2 | 4 |
-| function | 3 | 167 to 197 | 534 |
-| pm | 3 | 22 to 24 | 69 |
-| psrr | 3 | 4 to 7 | 16 |
-| ripple | 3 | 146 to 167 | 461 |
-| seq_gaps | 3 | 59 to 71 | 194 |
-| settle | 3 | 39 to 47 | 127 |
-| startup | 3 | 1 to 2 | 4 |
-| supply | 1 | 132 to 132 | 132 |
-| all | 85 | | 3173 |
+| code128 | 60 | 18 to 31 | 1443 |
+| fault startup_open: startup | 3 | 1 to 1 | 3 |
+| function | 3 | 167 to 211 | 559 |
+| pm | 3 | 22 to 27 | 75 |
+| psrr | 3 | 3 to 7 | 15 |
+| ripple | 3 | 131 to 148 | 416 |
+| seq_gaps | 3 | 52 to 58 | 166 |
+| settle | 3 | 35 to 48 | 122 |
+| startup | 3 | 1 to 2 | 5 |
+| supply | 1 | 106 to 106 | 106 |
+| all | 85 | | 2910 |
 
-Total: 52.9 CPU-minutes in 85 runs.
+Total: 48.5 CPU-minutes in 85 runs.
