@@ -8,10 +8,11 @@ XPm2 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps
 
 * NMOS pair and resistor
 XNm1 N1S VN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; unit NMOS, L = 4 for low gds
-XNm2_1 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; one of 4 units that set the multiplier
-XNm2_2 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; one of 4 units that set the multiplier
-XNm2_3 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; one of 4 units that set the multiplier
-XNm2_4 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; one of 4 units that set the multiplier
+* Four units set the multiplier
+XNm2_1 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNm2_2 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNm2_3 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNm2_4 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XR NR VSS VSS sky130_fd_pr__res_high_po w=1 l=14  ; about 4.5 kOhm, sets 10 uA at tt
 
 * NMOS cascodes
@@ -33,23 +34,24 @@ XNoc IBIAS VC OC VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 
 * Start-up
 * SU rises with VDD while VN is low, and Nsu then pulls VP down. Once the reference runs, Nsk holds SU near VSS.
-XPsu1 SUP1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long stack keeps the pull-up under 0.5 uA
-XPsu2 SUP2 VSS SUP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long stack keeps the pull-up under 0.5 uA
-XPsu3 SUP3 VSS SUP2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long stack keeps the pull-up under 0.5 uA
-XPsu4 SUP4 VSS SUP3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long stack keeps the pull-up under 0.5 uA
-XPsu5 SU VSS SUP4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long stack keeps the pull-up under 0.5 uA
+* Long stack keeps the pull-up under 0.5 uA
+XPsu1 SUP1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPsu2 SUP2 VSS SUP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPsu3 SUP3 VSS SUP2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPsu4 SUP4 VSS SUP3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPsu5 SU VSS SUP4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNsk SU VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small, so the start-up stays on until the reference is well up
 XNsu VP SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; start-up device
 
 * Estimated wire loads
-Cw_vn VN VSS 10f  ; estimated wire load
-Cw_vp VP VSS 10f  ; estimated wire load
-Cw_nr NR VSS 5f  ; estimated wire load
-Cw_su SU VSS 5f  ; estimated wire load
-Cw_ibias IBIAS VSS 5f  ; estimated wire load
-Cw_vc VC VSS 5f  ; estimated wire load
-Cw_n1s N1S VSS 5f  ; estimated wire load
-Cw_n2s N2S VSS 5f  ; estimated wire load
-Cw_oc OC VSS 5f  ; estimated wire load
+Cw_vn VN VSS 10f
+Cw_vp VP VSS 10f
+Cw_nr NR VSS 5f
+Cw_su SU VSS 5f
+Cw_ibias IBIAS VSS 5f
+Cw_vc VC VSS 5f
+Cw_n1s N1S VSS 5f
+Cw_n2s N2S VSS 5f
+Cw_oc OC VSS 5f
 
 .ends jarcap_bias

@@ -5,27 +5,29 @@
 + SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0
 
 * Ramp bias on VREFN
-Xbias_r1 VDD bias_r1 VSS sky130_fd_pr__res_high_po w=0.35 l=480 $ eight segments, about 3.8 MOhm for 0.22 uA
-Xbias_r2 bias_r1 bias_r2 VSS sky130_fd_pr__res_high_po w=0.35 l=480 $ segment of the bias resistor
-Xbias_r3 bias_r2 bias_r3 VSS sky130_fd_pr__res_high_po w=0.35 l=480 $ segment of the bias resistor
-Xbias_r4 bias_r3 bias_r4 VSS sky130_fd_pr__res_high_po w=0.35 l=480 $ segment of the bias resistor
-Xbias_r5 bias_r4 bias_r5 VSS sky130_fd_pr__res_high_po w=0.35 l=480 $ segment of the bias resistor
-Xbias_r6 bias_r5 bias_r6 VSS sky130_fd_pr__res_high_po w=0.35 l=480 $ segment of the bias resistor
-Xbias_r7 bias_r6 bias_r7 VSS sky130_fd_pr__res_high_po w=0.35 l=480 $ segment of the bias resistor
-Xbias_r8 bias_r7 vb VSS sky130_fd_pr__res_high_po w=0.35 l=480 $ segment of the bias resistor
+* Eight segments, about 3.8 MOhm for 0.22 uA
+Xbias_r1 VDD bias_r1 VSS sky130_fd_pr__res_high_po w=0.35 l=480
+Xbias_r2 bias_r1 bias_r2 VSS sky130_fd_pr__res_high_po w=0.35 l=480
+Xbias_r3 bias_r2 bias_r3 VSS sky130_fd_pr__res_high_po w=0.35 l=480
+Xbias_r4 bias_r3 bias_r4 VSS sky130_fd_pr__res_high_po w=0.35 l=480
+Xbias_r5 bias_r4 bias_r5 VSS sky130_fd_pr__res_high_po w=0.35 l=480
+Xbias_r6 bias_r5 bias_r6 VSS sky130_fd_pr__res_high_po w=0.35 l=480
+Xbias_r7 bias_r6 bias_r7 VSS sky130_fd_pr__res_high_po w=0.35 l=480
+Xbias_r8 bias_r7 vb VSS sky130_fd_pr__res_high_po w=0.35 l=480
 Xbias_diode vb vb VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units of the ramp current sources, about 0.1 uA each
 * The current sources give up channel charge to vb when their drains jump at turn-on, so vb
 * carries about 7 pF of decap. At code 1 the ramp is still about 25 % slower than at code 255.
-Xbias_mos1 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate decap, 10 give about 6.6 pF
-Xbias_mos2 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate decap, 10 give about 6.6 pF
-Xbias_mos3 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate decap, 10 give about 6.6 pF
-Xbias_mos4 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate decap, 10 give about 6.6 pF
-Xbias_mos5 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate decap, 10 give about 6.6 pF
-Xbias_mos6 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate decap, 10 give about 6.6 pF
-Xbias_mos7 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate decap, 10 give about 6.6 pF
-Xbias_mos8 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate decap, 10 give about 6.6 pF
-Xbias_mos9 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate decap, 10 give about 6.6 pF
-Xbias_mos10 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate decap, 10 give about 6.6 pF
+* Ten gate decap devices give about 6.6 pF
+Xbias_mos1 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbias_mos2 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbias_mos3 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbias_mos4 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbias_mos5 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbias_mos6 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbias_mos7 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbias_mos8 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbias_mos9 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbias_mos10 VREFN vb VREFN VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xbias_cap vb VREFN sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.46 pF, placed over the gate decap
 Cw_vb vb VSS 5f $ estimated wire load
 
