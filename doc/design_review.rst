@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it and who worked concrete cases by
 hand. The table keeps each finding, its fix and the test or run that covers it. A second reading of the plan added
-the cases R1 to R4 below it. The figures in the failing-case column are the readers' hand estimates, not results of
+the cases R1 to R4 below it, and a reading of the landed schematic design with its waveforms added DR10 to DR16. The figures in the failing-case column are the readers' hand estimates, not results of
 a run. The runs that cover each case are named in the last column, and their figures are in the README.
 
 .. list-table::
@@ -75,7 +75,7 @@ a run. The runs that cover each case are named in the last column, and their fig
      - serious
      - The agree codes straddle every upper-bit carry: 0, 1, 31, 32, 63, 64, 127, 128, 191, 192, 223, 224, 239,
        240, 254 and 255.
-     - agree bench. Not built yet (listed).
+     - Replaced by DR12, whose codes also hold every single bit. Not built yet (listed as model_agreement).
    * - R2
      - With no edge for D, a code that changes on the CLK rising edge could be captured half old and half new.
      - serious
@@ -95,3 +95,55 @@ a run. The runs that cover each case are named in the last column, and their fig
      - serious
      - psrr holds codes 0, 128 and 255 (OUT 0.30, 0.80 and 1.296 V) and prints the lowest PSRR at each frequency.
      - psrr bench, every corner.
+   * - DR10
+     - ripple printed 17.0 mV at tt, a switching kick 11 ns into amplify that lands a fraction of a ns apart in the
+       runs with and without ripple while OUT is still stepping. At the end of amplify the change was 0.09 mV.
+     - moderate
+     - disturb_mv is the worst change of OUT 3 ns before CLK rises against the clean run, with the ripple's edges at
+       two phases of the clock in one ngspice session, one of them 20 ns before the end of amplify. The peak change
+       once OUT has settled is printed apart.
+     - ripple bench, every corner (row ripple_disturbance, printed); known-answer test of the difference
+       measurement in tests/; design note with the old and new figures.
+   * - DR11
+     - settle measured from PH2 rising, which lags the falling CLK edge by the non-overlap gaps, so the figure was a
+       few ns short.
+     - moderate
+     - t_settle_ns is measured from the falling CLK edge at the DAC's CLK pin.
+     - settle bench, every corner (row settling); known-answer test of the band crossing on an RC step.
+   * - DR12
+     - No transistor row separated bits 1, 2 and 3. A D1 and D2 swap, or a SELN1 and SELN2 swap, left every row
+       green, and the model cannot see it because it takes C_i from the array alone.
+     - serious
+     - agree compares the model with the transistors at 0 1 2 4 8 15 16 31 32 63 64 127 128 191 192 255, which hold
+       every single bit and every carry of bits 4 to 7.
+     - agree bench at every corner. Not built yet (listed as model_agreement), because it comes with the model.
+   * - DR13
+     - The model's sampled runs, agree, the array configuration, the flow and a model fault would bring CI to 179 to
+       215 CPU-minutes.
+     - serious
+     - The sampled model runs take no transient, agree measures Vres, the model fault aims at a short run, and the
+       flow bench may read the reports of the flow built in the same CI run. CI stays within 160 CPU-minutes.
+     - CPU table of the final CI run (doc/cpu_time.md). The model, agree and flow runs are not built yet (listed).
+   * - DR14
+     - A C_F one unit too large (a ring dummy joined to S and F) passed every row. LVS allows 1 % on merged sizes,
+       array_dnl uses the end-point LSB so C_F cancels, and function at code 255 moved to 0.92 to 0.96 LSB.
+     - moderate
+     - The array bench also prints gain_error_pct, the charge of C_F against all bits and BT, held within 0.1 % at
+       every corner and seed by a project row. The code-255 budget allots 1.0 mV to it.
+     - array bench in signoff/jarcap_array.toml (rows array_dnl and array_gain); the layout fault.
+   * - DR15
+     - The 60 to 100 ns ramp window could not be met by resizing. The ramp spreads 3.3 to 1 over the corners, and
+       more current for ss_cold pulls S at ff_hot back into DR2's leakage.
+     - moderate
+     - The ramp is judged by what it serves: S stays above 50 mV at code 255 at every corner and crossing, and the
+       ramp fits the settling row.
+     - settle's s_min_mv at every corner and at the crossings (doc/crossings.md); t_settle_ns.
+   * - DR16
+     - The flow cannot time the phase gaps, which sit on combinational loops, and can strip or resize the delay
+       chains with every flow row green. The shortest gap is near 2.3 ns at ff 1.98 V -40 C, against 2.5 ns at
+       ff_hot.
+     - moderate
+     - The flow keeps every delay cell as dont_touch and its script fails if the routed netlist lacks one or has it
+       resized. seq_gaps on the routed netlist is the gap guard, and it runs at ff 1.98 V -40 C with the crossings.
+     - seq_gaps at the crossings (doc/crossings.md). The flow and the routed netlist are not built yet (listed as
+       the flow rows and routed_gaps).
