@@ -5,11 +5,12 @@ export PDK_ROOT
 export TMPDIR := /tmp
 SHELL := /bin/bash
 
-TOOLS := tclsh yosys ngspice signoff patch
+TOOLS := tclsh yosys ngspice magic signoff patch
 SEQ_NETLIST := build/seq/jarcap_seq.spice
+ARRAY_GDS := build/gds/jarcap_array.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check-tools seq array function test tcltests signoff clean
+.PHONY: all check-tools seq array layout function test tcltests signoff clean
 
 all: function
 
@@ -33,22 +34,53 @@ $(SEQ_NETLIST): rtl/jarcap_seq.sv synth/jarcap_seq.tcl synth/netlist_spice.tcl |
 array: | check-tools
 	tclsh spice/gen_array.tcl
 
+# Draw the capacitor array with the kit's generator; magic reads EOF instead of waiting after a script error
+layout: $(ARRAY_GDS)
+$(ARRAY_GDS): layout/jarcap_array.tcl | check-tools
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/jarcap_array.tcl \
+	  </dev/null >build/gds/jarcap_array.log 2>&1
+	@test -s $@ || { tail -20 build/gds/jarcap_array.log; echo "make: magic wrote no $@" >&2; exit 1; }
+
 # Run the whole DAC at tt and print its output per code
-function: $(SEQ_NETLIST) | check-tools
+function: $(SEQ_NETLIST) $(ARRAY_GDS) | check-tools
 	signoff sim signoff/jarcap.toml function --corner tt
 
 tcltests: | check-tools
 	tclsh tests/all.tcl
 
-signoff: $(SEQ_NETLIST) | check-tools
+signoff: $(SEQ_NETLIST) $(ARRAY_GDS) | check-tools
 	signoff run signoff/jarcap.toml
 
 # Everything CI runs
-test: $(SEQ_NETLIST) tcltests | check-tools
+test: $(SEQ_NETLIST) $(ARRAY_GDS) tcltests | check-tools
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "== CPU time of the sign-off runs"; tclsh tools/cpu_table.tcl || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Runs outside CI, recorded in doc/crossings.md and doc/mismatch.md (EXTRA_OUT=DIR moves their folders)
+.PHONY: crossings mismatch blocks
+
+# Run the short benches once at each crossing
+crossings: $(SEQ_NETLIST) $(ARRAY_GDS) | check-tools
+	@mkdir -p $(or $(EXTRA_OUT),build/extra)
+	set -o pipefail; signoff sim bench/extra/crossings.toml pm startup settle seq_gaps \
+	  --corner ss_hot,ff_cold,ff_hot_low,ss_rc_low,ss_rc_low_fast,ff_rc_high,ff_rc_high_slow \
+	  -j 2 --out $(or $(EXTRA_OUT),build/extra)/crossings 2>&1 | tee $(or $(EXTRA_OUT),build/extra)/crossings.log
+
+# Run settle, pm and psrr with 20 seeds at their worst corners
+mismatch: $(SEQ_NETLIST) $(ARRAY_GDS) | check-tools
+	@mkdir -p $(or $(EXTRA_OUT),build/extra)
+	set -o pipefail; signoff sim bench/extra/mismatch.toml settle pm psrr \
+	  -j 2 --out $(or $(EXTRA_OUT),build/extra)/mismatch 2>&1 | tee $(or $(EXTRA_OUT),build/extra)/mismatch.log
+
+# Run the block decks of the reset switch and the supply currents
+blocks: $(ARRAY_GDS) | check-tools
+	@mkdir -p $(or $(EXTRA_OUT),build/extra)
+	set -o pipefail; signoff sim bench/extra/blocks.toml reset_switch block_current \
+	  -j 2 --out $(or $(EXTRA_OUT),build/extra)/blocks 2>&1 | tee $(or $(EXTRA_OUT),build/extra)/blocks.log
 
 clean:
 	rm -rf build

@@ -26,34 +26,6 @@ Xh vdd vbuf clk_in rst_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in out ja
 .control
 save v(out) v(xh.xdut.s)
 tran 5n 8u
-
-* Sample OUT 3 ns before each rising clock edge
-compose codes values 0 1 64 127 128 192 254 255
-let lsb = 1/256
-let vout = codes * 0
-let k = 0
-while k < 8
-  let tsample = 997e-9 + k * 1e-6
-  meas tran vsample find v(out) at=$&tsample
-  let vout[k] = vsample
-  let k = k + 1
-end
-let err = vout - (0.3 + codes * lsb)
-let k = 0
-while k < 8
-  let code = codes[k]
-  let vo = vout[k]
-  let em = err[k] * 1000
-  echo "code $&code: out $&vo V, error $&em mV"
-  let k = k + 1
-end
-
-* Figures
-let err_max_lsb = vecmax(abs(err)) / lsb
-let err_255_mv = err[7] * 1000
-let dnl_mid_lsb = (vout[4] - vout[3]) / lsb - 1
-echo "err_max_lsb = $&err_max_lsb"
-echo "err_255_mv = $&err_255_mv"
-echo "dnl_mid_lsb = $&dnl_mid_lsb"
 .endc
+.include bench/measure/function.spice
 .end

@@ -58,48 +58,6 @@ save v(xreset_v.outa) v(xreset_v.out) i(v.xreset_i.vprobe)
 + v(xlow_v.outa) v(xlow_v.out) i(v.xlow_i.vprobe)
 + v(xhigh_v.outa) v(xhigh_v.out) i(v.xhigh_i.vprobe)
 ac dec 40 1k 1g
-
-* Combine the two injections into the return ratio, positive at low frequency for negative feedback
-foreach state reset low high
-  let tv = -v(x{$state}_v.outa) / v(x{$state}_v.out)
-  let ti = -i(v.x{$state}_i.vprobe) / (i(v.x{$state}_i.vprobe) + 1)
-  let loop_{$state} = (tv * ti - 1) / (2 + tv + ti)
-  let mag_{$state} = mag(loop_{$state})
-  let phase_{$state} = 180 / pi * cph(loop_{$state})
-  let dc_{$state} = db(mag_{$state}[0])
-  let sign_{$state} = real(loop_{$state}[0])
-end
-
-* Unity-gain frequency and phase there
-meas ac fu_reset when mag_reset=1 fall=1
-meas ac ph_reset find phase_reset at=fu_reset
-meas ac fu_low when mag_low=1 fall=1
-meas ac ph_low find phase_low at=fu_low
-meas ac fu_high when mag_high=1 fall=1
-meas ac ph_high find phase_high at=fu_high
-
-* Refuse a loop that is positive feedback at low frequency
-if (sign_reset < 0) | (sign_low < 0) | (sign_high < 0)
-  echo "pm: a loop has positive feedback at 1 kHz"
-  quit 1
-end
-
-* Figures
-let pm_reset_deg = 180 + ph_reset
-let pm_low_deg = 180 + ph_low
-let pm_high_deg = 180 + ph_high
-let pm_amplify_deg = pm_low_deg
-if pm_high_deg < pm_low_deg
-  let pm_amplify_deg = pm_high_deg
-end
-let fu_reset_mhz = fu_reset / 1e6
-let fu_low_mhz = fu_low / 1e6
-let fu_high_mhz = fu_high / 1e6
-echo "loop gain at 1 kHz: reset $&dc_reset dB, amplify 0.30 V $&dc_low dB, amplify 1.30 V $&dc_high dB"
-echo "unity gain: reset $&fu_reset_mhz MHz, amplify 0.30 V $&fu_low_mhz MHz, amplify 1.30 V $&fu_high_mhz MHz"
-echo "pm_amplify_low_deg = $&pm_low_deg"
-echo "pm_amplify_high_deg = $&pm_high_deg"
-echo "pm_reset_deg = $&pm_reset_deg"
-echo "pm_amplify_deg = $&pm_amplify_deg"
 .endc
+.include bench/measure/pm.spice
 .end

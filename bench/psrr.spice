@@ -42,37 +42,6 @@ end
 * Supply gain to OUT at each level
 save v(xcode0.out) v(xcode128.out) v(xcode255.out)
 ac dec 10 1k 10meg
-meas ac gain_10k_0 find vdb(xcode0.out) at=10k
-meas ac gain_1m_0 find vdb(xcode0.out) at=1meg
-meas ac gain_10k_128 find vdb(xcode128.out) at=10k
-meas ac gain_1m_128 find vdb(xcode128.out) at=1meg
-meas ac gain_10k_255 find vdb(xcode255.out) at=10k
-meas ac gain_1m_255 find vdb(xcode255.out) at=1meg
-
-* Figures: the lowest rejection of the three levels
-let psrr_10k_code0_db = -gain_10k_0
-let psrr_1m_code0_db = -gain_1m_0
-let psrr_10k_code128_db = -gain_10k_128
-let psrr_1m_code128_db = -gain_1m_128
-let psrr_10k_code255_db = -gain_10k_255
-let psrr_1m_code255_db = -gain_1m_255
-echo "psrr_10k_code0_db = $&psrr_10k_code0_db"
-echo "psrr_10k_code128_db = $&psrr_10k_code128_db"
-echo "psrr_10k_code255_db = $&psrr_10k_code255_db"
-echo "psrr_1m_code0_db = $&psrr_1m_code0_db"
-echo "psrr_1m_code128_db = $&psrr_1m_code128_db"
-echo "psrr_1m_code255_db = $&psrr_1m_code255_db"
-let rejection_10k = vector(3)
-let rejection_1m = vector(3)
-let rejection_10k[0] = psrr_10k_code0_db
-let rejection_10k[1] = psrr_10k_code128_db
-let rejection_10k[2] = psrr_10k_code255_db
-let rejection_1m[0] = psrr_1m_code0_db
-let rejection_1m[1] = psrr_1m_code128_db
-let rejection_1m[2] = psrr_1m_code255_db
-let psrr_10k_db = vecmin(rejection_10k)
-let psrr_1m_db = vecmin(rejection_1m)
-echo "psrr_10k_db = $&psrr_10k_db"
-echo "psrr_1m_db = $&psrr_1m_db"
 .endc
+.include bench/measure/psrr.spice
 .end

@@ -3,9 +3,9 @@ Jarcap supply ripple: 50 mVpp 1 MHz square on VDD at code 128
 .include build/seq/jarcap_seq.spice
 .include bench/harness.spice
 
-* Supply with ripple in series, edges 200 ns into reset and amplify
+* Supply with ripple in series, edges 20 ns before each phase ends
 Vdd vdd_dc 0 {vdd}
-Vrip vdd vdd_dc pulse(-25m 25m 200n 2n 2n 498n 1u)
+Vrip vdd vdd_dc pulse(-25m 25m 479n 2n 2n 498n 1u)
 Vbuf vbuf 0 {vdd}
 
 * Clock and code 128
@@ -19,23 +19,30 @@ Vzero zero_in 0 0
 Xh vdd vbuf clk_in rst_in one_in zero_in zero_in zero_in zero_in zero_in zero_in zero_in out jarcap_harness
 
 .control
-save v(out)
+save v(out) v(xh.clk)
 
-* Run with ripple, then clean
-tran 1n 3u
-alter @vrip[pulse] = [ 0 0 200n 2n 2n 498n 1u ]
-tran 1n 3u
+* Ripple edges 20 ns before each phase ends
+tran 1n 3.01u
+let ripple_out = v(out)
+let ripple_clk = v(xh.clk)
+set ripple_runs = ( $curplot )
 
-* Put both runs on one time grid
-linearize v(out)
-let clean = v(out)
-setplot tran1
-linearize v(out)
+* Ripple edges 200 ns into each phase
+alter @vrip[pulse] = [ -25m 25m 199n 2n 2n 498n 1u ]
+tran 1n 3.01u
+let ripple_out = v(out)
+let ripple_clk = v(xh.clk)
+set ripple_runs = ( $ripple_runs $curplot )
 
-* Compare OUT in the second and third amplify phases
-let window = ((time ge 1.5u) & (time le 2u)) | ((time ge 2.5u) & (time le 3u))
-let difference = abs(v(out) - tran3.clean) * window
-let disturb_mv = vecmax(difference) * 1000
-echo "disturb_mv = $&disturb_mv"
+* Clean run
+alter @vrip[pulse] = [ 0 0 199n 2n 2n 498n 1u ]
+tran 1n 3.01u
+let ripple_out = v(out)
+let ripple_clk = v(xh.clk)
+set ripple_clean = $curplot
+
+* Compare the second and third amplify phases, the first being held in reset
+set ripple_from = 1u
 .endc
+.include bench/measure/ripple.spice
 .end

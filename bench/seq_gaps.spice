@@ -65,80 +65,16 @@ save i(vdd) v(vdd) v(clk) v(ph1e) v(ph1) v(ph2) v(xdut.ph2d)
 + v(seln7) v(seln6) v(seln5) v(seln4) v(seln3) v(seln2) v(seln1) v(seln0)
 tran 1n 4.2u
 
-let half = v(vdd)[0] / 2
-
-* Track the highest SELN and the worst overlap of SELP and SELN
-let seln_any = v(seln0)
-let overlap = (v(seln0) + v(selp0) - abs(v(seln0) - v(selp0))) / 2
-let bit = 1
-while bit <= 7
-  let seln_bit = v(seln$&bit)
-  let selp_bit = v(selp$&bit)
-  let seln_any = (seln_any + seln_bit + abs(seln_any - seln_bit)) / 2
-  let both = (seln_bit + selp_bit - abs(seln_bit - selp_bit)) / 2
-  let overlap = (overlap + both + abs(overlap - both)) / 2
-  let bit = bit + 1
-end
-
-* Measure the gaps of the three amplify phases and keep the worst of each
-* Every result is preset negative, because a failed meas keeps its old value.
-let gap_ph1e_ph1 = 1
-let gap_ph1_ph2 = 1
-let gap_ph2_seln = 1
-let gap_ph2_ph1e = 1
-let gap_ph2_ph1 = 1
-let ph2d_delay = 0
-let phase = 1
-while phase <= 3
-  let clk_fall = phase + 1
-  let g1 = -1
-  let g2 = -1
-  let g3 = -1
-  let g4 = -1
-  let g5 = -1
-  let d = 1
-  meas tran g1 trig v(ph1e) val=$&half fall=$&phase targ v(ph1) val=$&half fall=$&phase
-  meas tran g2 trig v(ph1) val=$&half fall=$&phase targ v(ph2) val=$&half rise=$&phase
-  meas tran g3 trig v(ph2) val=$&half rise=$&phase targ seln_any val=$&half rise=$&phase
-  meas tran g4 trig v(ph2) val=$&half fall=$&phase targ v(ph1e) val=$&half rise=$&phase
-  meas tran g5 trig v(ph2) val=$&half fall=$&phase targ v(ph1) val=$&half rise=$&phase
-  meas tran d trig v(clk) val=$&half fall=$&clk_fall targ v(xdut.ph2d) val=$&half rise=$&phase
-  let gap_ph1e_ph1 = (gap_ph1e_ph1 + g1 - abs(gap_ph1e_ph1 - g1)) / 2
-  let gap_ph1_ph2 = (gap_ph1_ph2 + g2 - abs(gap_ph1_ph2 - g2)) / 2
-  let gap_ph2_seln = (gap_ph2_seln + g3 - abs(gap_ph2_seln - g3)) / 2
-  let gap_ph2_ph1e = (gap_ph2_ph1e + g4 - abs(gap_ph2_ph1e - g4)) / 2
-  let gap_ph2_ph1 = (gap_ph2_ph1 + g5 - abs(gap_ph2_ph1 - g5)) / 2
-  let ph2d_delay = (ph2d_delay + d + abs(ph2d_delay - d)) / 2
-  let phase = phase + 1
-end
-
-let gap_min = gap_ph1e_ph1
-let gap_min = (gap_min + gap_ph1_ph2 - abs(gap_min - gap_ph1_ph2)) / 2
-let gap_min = (gap_min + gap_ph2_seln - abs(gap_min - gap_ph2_seln)) / 2
-let gap_min = (gap_min + gap_ph2_ph1e - abs(gap_min - gap_ph2_ph1e)) / 2
-let gap_min = (gap_min + gap_ph2_ph1 - abs(gap_min - gap_ph2_ph1)) / 2
-
-let gap_min_ns = gap_min * 1e9
-let gap_ph1e_ph1_ns = gap_ph1e_ph1 * 1e9
-let gap_ph1_ph2_ns = gap_ph1_ph2 * 1e9
-let gap_ph2_seln_ns = gap_ph2_seln * 1e9
-let gap_ph2_ph1e_ns = gap_ph2_ph1e * 1e9
-let gap_ph2_ph1_ns = gap_ph2_ph1 * 1e9
-let ph2d_delay_ns = ph2d_delay * 1e9
-let sel_overlap_v = vecmax(overlap)
-
 * Average the supply current over three whole periods
 meas tran iavg avg i(vdd) from=1u to=4u
 let idd_ua = -iavg * 1e6
-
-echo "gap_min_ns = $&gap_min_ns"
-echo "gap_ph1e_ph1_ns = $&gap_ph1e_ph1_ns"
-echo "gap_ph1_ph2_ns = $&gap_ph1_ph2_ns"
-echo "gap_ph2_seln_ns = $&gap_ph2_seln_ns"
-echo "gap_ph2_ph1e_ns = $&gap_ph2_ph1e_ns"
-echo "gap_ph2_ph1_ns = $&gap_ph2_ph1_ns"
-echo "ph2d_delay_ns = $&ph2d_delay_ns"
-echo "sel_overlap_v = $&sel_overlap_v"
 echo "idd_ua = $&idd_ua"
+
+* Hand PH2D and the amplify phases to the measurement
+* The CLK fall at 0.5 us is still in reset, so the three amplify phases start at the second.
+let gaps_ph2d = v(xdut.ph2d)
+set gaps_phases = 3
+set gaps_skip = 1
 .endc
+.include bench/measure/seq_gaps.spice
 .end

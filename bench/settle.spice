@@ -15,24 +15,14 @@ Vcode code_in 0 {vdd}
 Xh vdd vbuf clk_in rst_in code_in code_in code_in code_in code_in code_in code_in code_in out jarcap_harness
 
 .control
-save v(out) v(vdd) v(xh.xdut.ph2) v(xh.xdut.s)
+save v(out) v(xh.clk) v(xh.xdut.s)
 tran 1n 3.5u
 
-* Time PH2 rises
-meas tran vsupply find v(vdd) at=10n
-let vhalf = vsupply / 2
-meas tran tph2 when v(xh.xdut.ph2)=$&vhalf rise=1
-
-* Take the final value 3 us into amplify and find the last exit from 0.5 LSB
-meas tran vfinal find v(out) at=3.499u
-let deviation = abs(v(out) - vfinal)
-meas tran tband when deviation=1.95e-3 cross=last
-meas tran smin min v(xh.xdut.s) from=500n to=3.5u
-
-* Figures
-let t_settle_ns = (tband - tph2) * 1e9
-let s_min_mv = smin * 1000
-echo "t_settle_ns = $&t_settle_ns"
-echo "s_min_mv = $&s_min_mv"
+* Hand OUT, CLK at the DAC pin and the summing node to the measurement
+let settle_out = v(out)
+let settle_clk = v(xh.clk)
+let settle_s = v(xh.xdut.s)
+set settle_final = 3.499u
 .endc
+.include bench/measure/settle.spice
 .end

@@ -21,11 +21,9 @@ save i(vmeter) v(xbias.vn)
 * Forced-on run
 echo "startup: forced-on run"
 tran 20n 20u
-meas tran ion avg i(vmeter) from=18u to=20u
-let i_on_ua = ion * 1e6
-echo "i_on_ua = $&i_on_ua"
-set ion_ua = $&i_on_ua
-set ion = $&ion
+let startup_from = 18u
+let startup_to = 20u
+set startup_on = $curplot
 
 * 1 us ramp from 0 V
 echo "startup: 1 us ramp"
@@ -34,35 +32,18 @@ alterparam icvn=0
 alterparam icvp=0
 reset
 tran 20n 21u
-meas tran i1us avg i(vmeter) from=19u to=21u
-let i_1us_ua = i1us * 1e6
-echo "i_1us_ua = $&i_1us_ua"
-set i1us_ua = $&i_1us_ua
-set i1us = $&i1us
+let startup_from = 19u
+let startup_to = 21u
+set startup_1us = $curplot
 
 * 1 ms ramp from 0 V
 echo "startup: 1 ms ramp"
 alterparam tramp=1m
 reset
 tran 1u 1.1m
-meas tran i1ms avg i(vmeter) from=1.08m to=1.1m
-let i_1ms_ua = i1ms * 1e6
-echo "i_1ms_ua = $&i_1ms_ua"
-set i1ms_ua = $&i_1ms_ua
-set i1ms = $&i1ms
-
-* Ratios, only where both currents are real
-if $ion_ua >= 2 and $i1us_ua >= 2
-  let ratio_1us = $i1us / $ion
-  echo "iref_ratio_1us = $&ratio_1us"
-else
-  echo "startup: 1 us ramp left the bias off, no ratio"
-end
-if $ion_ua >= 2 and $i1ms_ua >= 2
-  let ratio_1ms = $i1ms / $ion
-  echo "iref_ratio_1ms = $&ratio_1ms"
-else
-  echo "startup: 1 ms ramp left the bias off, no ratio"
-end
+let startup_from = 1.08m
+let startup_to = 1.1m
+set startup_1ms = $curplot
 .endc
+.include bench/measure/startup.spice
 .end

@@ -11,11 +11,8 @@ array set opt [cmdline::getoptions argv $options "gen_array.tcl ?-out FILE?"]
 # Unit and grid
 set unit_w 2
 set unit_l 2
-set core_rows 16
-set core_cols 32
-set wire_s_ff 60
-set plate_unit_ff 0.6
-set plate_route_ff 5
+set core_rows 32
+set core_cols 16
 
 # Emit one unit, top plate first
 proc unit {channel name top bottom} {
@@ -58,16 +55,6 @@ for {set k 0} {$k < $dummies} {incr k} {
     unit $channel "dummy_$k" VSS VSS
 }
 
-# Write the marked wire loads
-puts $channel ""
-puts $channel "* Estimated wire loads until the array is drawn: S on metal4 over its units, bottom plates on metal3"
-puts $channel "Cw_s S VSS ${wire_s_ff}f"
-for {set bit 7} {$bit >= 0} {incr bit -1} {
-    set load [expr {$plate_route_ff + $plate_unit_ff * (1 << $bit)}]
-    puts $channel "Cw_b$bit B$bit VSS [format %.1f $load]f"
-}
-puts $channel "Cw_bt BT VSS [format %.1f [expr {$plate_route_ff + $plate_unit_ff}]]f"
-puts $channel "Cw_f F VSS [format %.1f [expr {$plate_route_ff + $plate_unit_ff * 256}]]f"
 puts $channel ".ends jarcap_array"
 close $channel
 puts "gen_array: wrote $opt(out) with [expr {512 + $dummies}] units"

@@ -1,7 +1,7 @@
 # Design notes
 
-Each note records a design failure met while Jarcap was built, with its cause and the fix. Every figure is from the
-schematic. Figures in the op-amp, bias and switch notes come from each block's own test decks at the corner named,
+Each note records a design failure met while Jarcap was built, with its cause and the fix. Figures are from the
+schematic unless a note says that they come from the extracted array. Figures in the op-amp, bias and switch notes come from each block's own test decks at the corner named,
 which drive the block alone and are not kept in the project. Figures that name a sign-off bench (psrr, settle,
 function) come from that bench, run with `signoff sim` at the corner named or from a copy of its run deck changed as
 the note says. The sign-off figures of the finished design are in the README.
@@ -99,3 +99,40 @@ negative.
 **Release of RST_N.** The sequencer starts amplify only after a rising CLK edge that follows RST_N, and the first
 benches released RST_N while CLK was already high, so their first amplify phase never came. The benches hold CLK low
 for the first 250 ns.
+
+## Array layout
+
+**Settling at ss_cold with the extracted array.** With the drawn array in place, settle at ss_cold read 311 ns from
+the falling CLK edge, against 226 ns with the array's schematic (both `signoff sim signoff/jarcap.toml settle
+--corner ss_cold`, the second with `--schematic`). At tt and ff_hot the extracted array settles faster (201 ns and
+144 ns). The checkerboard puts every bit unit between four C_F units, so the extraction gives 303 fF from B7's plates
+to F and 152 fF from B6's. In amplify B7 falls by 1 V while F rises with OUT, so the ramp's current source charges
+that coupling through 2 V. By hand, the load on B7's ramp grows from about 1.3 pF to about 1.9 pF, which matters most
+where the ramp current is lowest. OUT then takes about 220 ns
+to come within 80 mV at ss_cold, past the 160 ns allocated to ramp and slew, but the row keeps 139 ns of margin and S
+stays above 89 mV at every corner and crossing, so the ramp was left as it is.
+
+**Systematic gain error.** The array bench reads a gain error of -0.018 % and a DNL of 0.06 LSB at code 128 from the
+extracted array with mismatch off (a copy of the tt run deck with MC_MM_SWITCH=0). Each small bit carries a fixed
+share of coupling from its metal2 track and via drops to S (B0 1.8 %, B1 1.0 %, B2 0.3 % above its units), which the
+sum of the bits sees and C_F does not. With the 0.02 % sigma of mismatch, the worst of 60 draws reaches -0.074 % at
+ff_hot, inside the 0.1 % row.
+
+**Wire loads.** The array's schematic carried estimated wire loads until it was drawn. They were removed, because the
+schematic is now the LVS reference and ideal elements fail LVS. The extraction gives 105 fF from S to ground against
+the 60 fF estimate, and 72 fF from B7 to ground against 82 fF.
+
+## Measurements
+
+**Settling reference edge (DR11).** settle measured from PH2 rising, which lags the falling CLK edge by the non-overlap
+gaps. On the same tt run with the extracted array, the band crossing is 194.5 ns after PH2 and 201.3 ns after the
+falling CLK edge at the DAC's pin, so the old figure was 6.8 ns short. The measurement now starts at the CLK pin.
+
+**Supply ripple figure (DR10).** disturb_mv was the peak difference between the ripple run and the clean run over
+whole amplify phases, so it read 17.0 mV at tt (schematic array). That peak was the switching kick 11 ns into amplify,
+which lands a fraction of a ns apart in the two runs while OUT is still stepping, and it said nothing about the level
+that the buck samples. disturb_mv is now the largest change of OUT 3 ns before CLK rises, over one run with VDD edges
+20 ns before each phase ends and one with edges 200 ns into each phase. disturb_settled_mv is the peak change once
+the clean OUT has settled within 0.5 LSB of its final value. With the extracted array at tt (`signoff sim
+signoff/jarcap.toml ripple --corner tt`) they read 1.27 mV and 2.38 mV, the latter from the edge 20 ns before the end
+of amplify. The edge 200 ns into amplify gives 0.08 mV at the end of amplify and 1.71 mV of settled peak.
