@@ -19,15 +19,9 @@ Xh vdd vbuf clk_in rst_in one_in zero_in zero_in zero_in zero_in zero_in zero_in
 save v(out) v(xh.vcm)
 tran 1n 1u
 
-* Offset in reset, error at the end of amplify
-meas tran vout_reset find v(out) at=495n
-meas tran vcm_reset find v(xh.vcm) at=495n
-meas tran vout_amplify find v(out) at=997n
-
-* Figures
-let vos_mv = (vout_reset - vcm_reset) * 1000
-let err_mv = (vout_amplify - 0.8) * 1000
-echo "vos_mv = $&vos_mv"
-echo "err_mv = $&err_mv"
+* Hand OUT and VCM to the measurement
+let code128_out = v(out)
+let code128_vcm = v(xh.vcm)
 .endc
+.include bench/measure/code128.spice
 .end

@@ -21,9 +21,8 @@ Xh vdd vbuf clk_in rst_in odd_in even_in odd_in even_in odd_in even_in odd_in ev
 save i(vdd) v(out)
 tran 5n 6u
 
-* Average over four whole periods after the first
-meas tran iavg avg i(vdd) from=1u to=5u
-let idd_ua = -iavg * 1e6
-echo "idd_ua = $&idd_ua"
+* Hand the supply current to the measurement
+let supply_current = i(vdd)
 .endc
+.include bench/measure/supply.spice
 .end

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it and who worked concrete cases by
 hand. The table keeps each finding, its fix and the test or run that covers it. A second reading of the plan added
-the cases R1 to R4 below it, and a reading of the landed schematic design with its waveforms added DR10 to DR16. The figures in the failing-case column are the readers' hand estimates, not results of
-a run. The runs that cover each case are named in the last column, and their figures are in the README.
+the cases R1 to R4 below it, and a reading of the landed schematic design with its waveforms added DR10 to DR16.
+The figures in the failing-case column are the readers' hand estimates, not results of a run, except in DR10 and
+DR11, which come from runs of the schematic benches. The runs that cover each case are named in the last column, and
+their figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -103,13 +105,14 @@ a run. The runs that cover each case are named in the last column, and their fig
        two phases of the clock in one ngspice session, one of them 20 ns before the end of amplify. The peak change
        once OUT has settled is printed apart.
      - ripple bench, every corner (row ripple_disturbance, printed); known-answer test of the difference
-       measurement in tests/; design note with the old and new figures.
+       measurement in tests/measure_ripple.test; design note with the old and new figures.
    * - DR11
      - settle measured from PH2 rising, which lags the falling CLK edge by the non-overlap gaps, so the figure was a
        few ns short.
      - moderate
      - t_settle_ns is measured from the falling CLK edge at the DAC's CLK pin.
-     - settle bench, every corner (row settling); known-answer test of the band crossing on an RC step.
+     - settle bench, every corner (row settling); known-answer test of the band crossing on an RC step in
+       tests/measure_settle.test.
    * - DR12
      - No transistor row separated bits 1, 2 and 3. A D1 and D2 swap, or a SELN1 and SELN2 swap, left every row
        green, and the model cannot see it because it takes C_i from the array alone.
@@ -130,7 +133,8 @@ a run. The runs that cover each case are named in the last column, and their fig
      - moderate
      - The array bench also prints gain_error_pct, the charge of C_F against all bits and BT, held within 0.1 % at
        every corner and seed by a project row. The code-255 budget allots 1.0 mV to it.
-     - array bench in signoff/jarcap_array.toml (rows array_dnl and array_gain); the layout fault.
+     - array bench in signoff/jarcap_array.toml (rows array_dnl and array_gain), with its known-answer tests in
+       tests/array_measure.test. The layout fault (tests/faults/array_bit_swap.patch) aims at LVS.
    * - DR15
      - The 60 to 100 ns ramp window could not be met by resizing. The ramp spreads 3.3 to 1 over the corners, and
        more current for ss_cold pulls S at ff_hot back into DR2's leakage.

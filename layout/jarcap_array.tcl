@@ -18,6 +18,9 @@ set strap_left -1.235
 set strap_right -0.225
 set link_half 0.2
 set track_pitch 0.42
+
+# Spread a row's few tracks as far apart as the plates allow, because tracks at the least pitch couple each bit to F
+set track_span 1.8
 set track_half 0.14
 set via_left 0.6
 set spine_left -3.6
@@ -161,7 +164,8 @@ for {set row 1} {$row < $last_row} {incr row} {
     # Drop each unit's plate to its track and run the track to its bus
     set slot 0
     foreach net [lsort -command {apply {{a b} {expr {[lsearch $::bus_nets $a] - [lsearch $::bus_nets $b]}}}} [dict keys $nets]] {
-        set track_y [expr {$y + ($slot - ($count - 1) / 2.0) * $track_pitch}]
+        set pitch [expr {$count > 1 ? max($track_pitch, $track_span / ($count - 1)) : 0}]
+        set track_y [expr {$y + ($slot - ($count - 1) / 2.0) * $pitch}]
         set bus_x [expr {$bus_first + [lsearch $bus_nets $net] * $bus_pitch}]
         set start_x [expr {[dict get $nets $net] * $pitch_x + $via_left - 0.1}]
         paint_rect m2 $start_x [expr {$track_y - $track_half}] [expr {$bus_x + $bus_width}] [expr {$track_y + $track_half}]

@@ -82,19 +82,25 @@ is always whole.
 
 ## Getting started
 
-You need these tools on PATH: `signoff` (the project's sign-off command), ngspice 45, Yosys with read_slang, and
-tclsh with tcllib and tcltest. PDK_ROOT must hold sky130A (default /opt/pdk). A missing tool or kit stops `make`
-with a message.
+You need these tools on PATH: `signoff` (the project's sign-off command), ngspice 45, Yosys with read_slang, Magic
+8.3, and tclsh with tcllib and tcltest. PDK_ROOT must hold sky130A (default /opt/pdk). A missing tool or kit stops
+`make` with a message. The layout plot needs the klayout Python module ($PYTHON_EXE here).
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the sequencer and runs the whole DAC at tt, printing OUT and its error at each code |
+| `make` | synthesises the sequencer, draws the array and runs the whole DAC at tt, printing OUT and its error at each code |
 | `make test` | what CI runs: the Tcl tests, `signoff run` on each configuration in signoff/, the CPU table and signoff/pending |
+| `make layout` | draws the array with layout/jarcap_array.tcl into build/gds/jarcap_array.gds |
 | `make array` | types out spice/jarcap_array.spice again from spice/gen_array.tcl |
+| `make crossings` | runs pm, startup, settle and seq_gaps once at each crossing corner, outside CI (doc/crossings.md) |
+| `make mismatch` | runs settle, pm and psrr with 20 seeds at their worst corners, outside CI (doc/mismatch.md) |
+| `make blocks` | runs the reset switch and supply current decks of the blocks at the three corners, outside CI |
 
 `.ci/run` installs the Debian packages that it needs, builds everything from source and calls `make test`.
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list.
+on the pending list. Set EXTRA_OUT=DIR to move the run folders of the three targets that run outside CI.
+
+To redraw the layout plot, run `$PYTHON_EXE doc/render_array.py` after `make layout`.
 
 ## Project layout
 
@@ -102,8 +108,9 @@ on the pending list.
 |---|---|
 | spice/ | blocks, one a file, and the array's generator |
 | rtl/, synth/ | sequencer and its Yosys synthesis with the SPICE netlist writer |
-| bench/ | ngspice decks for the sign-off rows |
+| layout/ | Magic script that draws the array and C_F |
+| bench/ | ngspice decks for the sign-off rows, their shared measurements in bench/measure/, the block decks in bench/blocks/ and the configurations of the runs outside CI in bench/extra/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | Tcl tests, and planted faults in tests/faults/ |
+| tests/ | Tcl tests with their decks in tests/cases/, and planted faults in tests/faults/ |
 | tools/ | CPU table of a sign-off run |
-| doc/ | design notes, design review, CPU time |
+| doc/ | design notes, design review, CPU time, the crossings and mismatch records, the layout plot and its script |
