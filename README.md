@@ -56,6 +56,23 @@ DNL, INL and the agreement of the model with the transistors need the real-numbe
 The same holds for the logic bench and the OpenROAD flow of the sequencer. These rows, and every other open item,
 are listed in signoff/pending, which CI prints.
 
+## Drawn array
+
+![Drawn array](doc/jarcap_array.png)
+
+layout/jarcap_array.tcl places the array and C_F with Magic and the kit's cap_mim_m3_1 generator, one 2 x 2 um unit
+at a time, on a grid of 16 by 32 units inside one ring of 100 dummies (12,466 um2). C_F takes every other site in a
+checkerboard, so each of its 256 units sits between bit units. Each bit's units lie in row pairs mirrored about the
+centre, and bits 3 to 0 and BT share the two centre rows. S runs on metal4 over its units, and each row's bottom-plate
+tracks run on metal2 under the plates to metal3 buses at the right edge. The script writes
+build/gds/jarcap_array.gds, and `signoff run signoff/jarcap_array.toml` checks DRC and LVS and runs the array bench
+on the extracted netlist with the seed's mismatch.
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| DNL from the bit charges against C_F, end-point LSB, 20 seeds | at most 0.5 LSB | ARRAY_DNL | array, extracted |
+| gain error, C_F against all bits and BT, 20 seeds | within 0.1 % | ARRAY_GAIN | array, extracted |
+
 ## Ports
 
 | port | direction | description |

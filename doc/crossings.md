@@ -27,20 +27,20 @@ are each run at two points of supply and temperature.
 From the project root, with build/seq/jarcap_seq.spice and build/gds/jarcap_array.gds built, type:
 
 ```
-make crossings EXTRA_OUT=/tmp/runsB
+make crossings EXTRA_OUT=/tmp/extra2
 ```
 
-This runs the following command and writes its output to /tmp/runsB/crossings.log:
+This runs the following command and writes its output to /tmp/extra2/crossings.log:
 
 ```
 signoff sim bench/extra/crossings.toml pm startup settle seq_gaps \
   --corner ss_hot,ff_cold,ff_hot_low,ss_rc_low,ss_rc_low_fast,ff_rc_high,ff_rc_high_slow \
-  -j 2 --out /tmp/runsB/crossings
+  -j 2 --out /tmp/extra2/crossings
 ```
 
 Without EXTRA_OUT the run folders go to build/extra. Each run keeps its deck and run.log in
 crossings/spec/BENCH/CROSSING, and the table of rows is in crossings/spec/table.md. The 28 runs took about
-8 minutes on two cores.
+14 minutes on two cores of a machine that was running other simulations too.
 
 ## Results
 
@@ -50,52 +50,52 @@ at code 255 at every corner and crossing.
 
 | crossing | bench | figure | value | limit | result |
 |---|---|---|---|---|---|
-| ss_hot | settle | t_settle_ns | 297.0 ns | at most 450 ns | met |
-| ss_hot | settle | s_min_mv | 150.6 mV | at least 50 mV | met |
+| ss_hot | settle | t_settle_ns | 281.2 ns | at most 450 ns | met |
+| ss_hot | settle | s_min_mv | 150.7 mV | at least 50 mV | met |
 | ss_hot | pm | pm_reset_deg | 71.0 deg | at least 55 deg | met |
-| ss_hot | pm | pm_amplify_deg | 94.4 deg | at least 55 deg | met |
+| ss_hot | pm | pm_amplify_deg | 94.3 deg | at least 55 deg | met |
 | ss_hot | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
 | ss_hot | startup | iref_ratio_1ms | 1.000 | 0.98 to 1.02 | met |
 | ss_hot | seq_gaps | gap_min_ns | 4.86 ns | at least 2 ns | met |
-| ff_cold | settle | t_settle_ns | 179.0 ns | at most 450 ns | met |
-| ff_cold | settle | s_min_mv | 126.0 mV | at least 50 mV | met |
-| ff_cold | pm | pm_reset_deg | 71.9 deg | at least 55 deg | met |
-| ff_cold | pm | pm_amplify_deg | 93.8 deg | at least 55 deg | met |
+| ff_cold | settle | t_settle_ns | 180.3 ns | at most 450 ns | met |
+| ff_cold | settle | s_min_mv | 126.8 mV | at least 50 mV | met |
+| ff_cold | pm | pm_reset_deg | 72.0 deg | at least 55 deg | met |
+| ff_cold | pm | pm_amplify_deg | 93.4 deg | at least 55 deg | met |
 | ff_cold | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
 | ff_cold | startup | iref_ratio_1ms | 1.000 | 0.98 to 1.02 | met |
 | ff_cold | seq_gaps | gap_min_ns | 2.27 ns | at least 2 ns | met |
-| ff_hot_low | settle | t_settle_ns | 182.3 ns | at most 450 ns | met |
-| ff_hot_low | settle | s_min_mv | 138.6 mV | at least 50 mV | met |
+| ff_hot_low | settle | t_settle_ns | 169.5 ns | at most 450 ns | met |
+| ff_hot_low | settle | s_min_mv | 138.8 mV | at least 50 mV | met |
 | ff_hot_low | pm | pm_reset_deg | 67.3 deg | at least 55 deg | met |
-| ff_hot_low | pm | pm_amplify_deg | 91.1 deg | at least 55 deg | met |
+| ff_hot_low | pm | pm_amplify_deg | 90.9 deg | at least 55 deg | met |
 | ff_hot_low | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
 | ff_hot_low | startup | iref_ratio_1ms | 1.000 | 0.98 to 1.02 | met |
 | ff_hot_low | seq_gaps | gap_min_ns | 3.56 ns | at least 2 ns | met |
-| ss_rc_low | settle | t_settle_ns | 159.2 ns | at most 450 ns | met |
-| ss_rc_low | settle | s_min_mv | 140.2 mV | at least 50 mV | met |
+| ss_rc_low | settle | t_settle_ns | 148.4 ns | at most 450 ns | met |
+| ss_rc_low | settle | s_min_mv | 140.4 mV | at least 50 mV | met |
 | ss_rc_low | pm | pm_reset_deg | 67.3 deg | at least 55 deg | met |
-| ss_rc_low | pm | pm_amplify_deg | 91.8 deg | at least 55 deg | met |
+| ss_rc_low | pm | pm_amplify_deg | 91.4 deg | at least 55 deg | met |
 | ss_rc_low | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
 | ss_rc_low | startup | iref_ratio_1ms | 1.000 | 0.98 to 1.02 | met |
 | ss_rc_low | seq_gaps | gap_min_ns | 3.85 ns | at least 2 ns | met |
-| ss_rc_low_fast | settle | t_settle_ns | 144.4 ns | at most 450 ns | met |
-| ss_rc_low_fast | settle | s_min_mv | 89.6 mV | at least 50 mV | met |
+| ss_rc_low_fast | settle | t_settle_ns | 135.4 ns | at most 450 ns | met |
+| ss_rc_low_fast | settle | s_min_mv | 90.1 mV | at least 50 mV | met |
 | ss_rc_low_fast | pm | pm_reset_deg | 67.2 deg | at least 55 deg | met |
-| ss_rc_low_fast | pm | pm_amplify_deg | 91.5 deg | at least 55 deg | met |
+| ss_rc_low_fast | pm | pm_amplify_deg | 91.3 deg | at least 55 deg | met |
 | ss_rc_low_fast | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
 | ss_rc_low_fast | startup | iref_ratio_1ms | 1.000 | 0.98 to 1.02 | met |
 | ss_rc_low_fast | seq_gaps | gap_min_ns | 3.26 ns | at least 2 ns | met |
-| ff_rc_high | settle | t_settle_ns | 253.1 ns | at most 450 ns | met |
-| ff_rc_high | settle | s_min_mv | 139.5 mV | at least 50 mV | met |
+| ff_rc_high | settle | t_settle_ns | 240.5 ns | at most 450 ns | met |
+| ff_rc_high | settle | s_min_mv | 140.6 mV | at least 50 mV | met |
 | ff_rc_high | pm | pm_reset_deg | 74.6 deg | at least 55 deg | met |
-| ff_rc_high | pm | pm_amplify_deg | 94.8 deg | at least 55 deg | met |
+| ff_rc_high | pm | pm_amplify_deg | 94.6 deg | at least 55 deg | met |
 | ff_rc_high | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
 | ff_rc_high | startup | iref_ratio_1ms | 1.000 | 0.98 to 1.02 | met |
 | ff_rc_high | seq_gaps | gap_min_ns | 2.84 ns | at least 2 ns | met |
-| ff_rc_high_slow | settle | t_settle_ns | 301.6 ns | at most 450 ns | met |
-| ff_rc_high_slow | settle | s_min_mv | 179.2 mV | at least 50 mV | met |
+| ff_rc_high_slow | settle | t_settle_ns | 284.8 ns | at most 450 ns | met |
+| ff_rc_high_slow | settle | s_min_mv | 179.8 mV | at least 50 mV | met |
 | ff_rc_high_slow | pm | pm_reset_deg | 73.5 deg | at least 55 deg | met |
-| ff_rc_high_slow | pm | pm_amplify_deg | 94.3 deg | at least 55 deg | met |
+| ff_rc_high_slow | pm | pm_amplify_deg | 94.1 deg | at least 55 deg | met |
 | ff_rc_high_slow | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
 | ff_rc_high_slow | startup | iref_ratio_1ms | 1.000 | 0.98 to 1.02 | met |
 | ff_rc_high_slow | seq_gaps | gap_min_ns | 3.80 ns | at least 2 ns | met |
@@ -107,11 +107,11 @@ The shortest phase gap is 2.27 ns at ff_cold, between the falls of PH1E and PH1,
 2 ns row. Note that seq_gaps still simulates the synthesised sequencer without wire loads. The routed netlist must be
 run at ff_cold again once the flow exists.
 
-The lowest S in amplify is 89.6 mV at ss_rc_low_fast, close to the 92.9 mV that settle gives at ff_hot with the same
+The lowest S in amplify is 90.1 mV at ss_rc_low_fast, close to the 94.0 mV that settle gives at ff_hot with the same
 supply, temperature and passives (doc/mismatch.md). The ramp current comes from a res_high_po from VDD, so it is
 largest with low passives and a high supply, and the ones' plates fall fastest there whatever the transistors.
 
-Settling is longest at ff_rc_high_slow (301.6 ns) and ss_hot (297.0 ns). Both have high passives and the low supply,
-where the ramp current is lowest, and both leave more than 140 ns of margin. The reset margin is lowest at the
+Settling is longest at ff_rc_high_slow (284.8 ns) and ss_hot (281.2 ns). Both have high passives and the low supply,
+where the ramp current is lowest, and both leave more than 160 ns of margin. The reset margin is lowest at the
 low-passive crossings (67.2 to 67.3 deg). The bias starts on both ramps at every crossing, and its on-state current
 spans 6.9 uA at ff_rc_high_slow to 16.1 uA at ss_rc_low_fast, following the bias resistor and the temperature.

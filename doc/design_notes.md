@@ -112,27 +112,31 @@ for the first 250 ns.
 
 ## Array layout
 
-**Settling at ss_cold with the extracted array.** With the drawn array in place, settle at ss_cold read 311 ns from
-the falling CLK edge, against 226 ns with the array's schematic (both `signoff sim signoff/jarcap.toml settle
---corner ss_cold`, the second with `--schematic`). At tt and ff_hot the extracted array settles faster (201 ns and
-144 ns). The checkerboard puts every bit unit between four C_F units, so the extraction gives 303 fF from B7's plates
-to F and 152 fF from B6's. In amplify B7 falls by 1 V while F rises with OUT, so the ramp's current source charges
-that coupling through 2 V. By hand, the load on B7's ramp grows from about 1.3 pF to about 1.9 pF, which matters most
-where the ramp current is lowest. OUT then takes about 220 ns
-to come within 80 mV at ss_cold, past the 160 ns allocated to ramp and slew, but the row keeps 139 ns of margin and S
-stays above 89 mV at every corner and crossing, so the ramp was left as it is. With 20 seeds at ss_cold the row
-reads up to 357 ns (doc/mismatch.md), 93 ns inside the limit. That spread is the ramp's, and it is overstated,
-because each current source is written with m and takes one mismatch draw.
+**Settling at ss_cold with the extracted array.** With the first drawing of the array in place, settle at ss_cold
+read 311 ns from the falling CLK edge, against 226 ns with the array's schematic (both `signoff sim
+signoff/jarcap.toml settle --corner ss_cold`, the second with `--schematic`). At tt and ff_hot the extracted array
+settled faster (201 ns and 144 ns). The checkerboard puts every bit unit between C_F units, and each row's
+bottom-plate tracks ran at the least metal2 pitch, so the extraction gave 303 fF from B7 to F and 152 fF from B6 to
+F. In amplify B7 falls by 1 V while F rises with OUT, so the ramp's current source charges that coupling through 2 V.
+By hand, the load on B7's ramp grew from about 1.3 pF to about 1.9 pF, which matters most where the ramp current is
+lowest. The layout now spreads a row's tracks as far apart as the plates allow (1.8 um in the rows of two nets),
+which cuts the coupling to 213 fF and 108 fF. Settle then reads 294 ns at ss_cold, 190 ns at tt and 135 ns at
+ff_hot, and up to 336 ns with 20 seeds at ss_cold (doc/mismatch.md), so the row keeps more than the 100 ns margin of
+the budget. OUT still takes longer than the 160 ns allotted to ramp and slew at ss_cold, but S stays above 90 mV at
+every corner and crossing, so the ramp current was left as it is. The spread over seeds is the ramp's, and it is
+overstated, because each current source is written with m and takes one mismatch draw.
 
-**Systematic gain error.** The array bench reads a gain error of -0.018 % and a DNL of 0.06 LSB at code 128 from the
+**Systematic gain error.** The array bench reads a gain error of -0.018 % and a DNL of 0.055 LSB at code 128 from the
 extracted array with mismatch off (a copy of the tt run deck with MC_MM_SWITCH=0). Each small bit carries a fixed
-share of coupling from its metal2 track and via drops to S (B0 1.8 %, B1 1.0 %, B2 0.3 % above its units), which the
-sum of the bits sees and C_F does not. With the 0.02 % sigma of mismatch, the worst of 60 draws reaches -0.074 % at
-ff_hot, inside the 0.1 % row.
+share of coupling to S from its routing, on top of its units' own (B0 1.8 %, B1 0.9 %, B2 0.2 % of the bit), which
+the sum of the bits sees and C_F does not. With the 0.02 % sigma of mismatch, the worst of 60 draws reaches -0.073 %
+at ff_hot, inside the 0.1 % row. Leaving out the metal4 links of S next to the centre rows was tried in a scratch
+copy of the layout script and dropped, because the links carry part of every unit's own fringe, so the centre
+units lost more than the routing's share.
 
 **Wire loads.** The array's schematic carried estimated wire loads until it was drawn. They were removed, because the
 schematic is now the LVS reference and ideal elements fail LVS. The extraction gives 105 fF from S to ground against
-the 60 fF estimate, and 72 fF from B7 to ground against 82 fF.
+the 60 fF estimate, and 77 fF from B7 to ground against 82 fF.
 
 ## Measurements
 
