@@ -30,27 +30,33 @@ parasitic error.
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level blocks with estimated wire loads, the synthesised
-sequencer on the kit's transistor-level cells), in the run `signoff run signoff/jarcap.toml` that CI makes. The run
-leaves its tables in build/signoff/jarcap/spec/table.md. The array and C_F are not drawn yet, so no figure comes from
-an extracted layout.
+Every figure below comes from the extracted array with the schematic op-amp, bias and switches (transistor-level
+blocks with estimated wire loads) and the synthesised sequencer on the kit's transistor-level cells, in the run
+`signoff run signoff/jarcap.toml` that CI makes. The run of 2026-12-25 in a fresh clone gave these figures, and it
+leaves its tables in build/signoff/jarcap/spec/table.md. signoff's own table marks these rows "on the schematic"
+because the op-amp, bias and switches are not drawn.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| function error, codes 0 1 64 127 128 192 254 255 | at most 1 LSB | 0.20 LSB | 0.13 LSB | 0.31 LSB | function, schematic |
-| error at code 255 | printed | 0.18 mV | 0.12 mV | 0.26 mV | function, schematic |
-| code-128 error after auto-zero, 20 seeds | within 3.9 mV | 0.29 to 0.73 mV | 0.16 to 0.58 mV | 0.49 to 0.95 mV | code128, schematic |
-| op-amp offset before auto-zero, 20 seeds | printed | -5.3 to 2.5 mV | -4.9 to 2.9 mV | -6.5 to 1.2 mV | code128, schematic |
-| full-scale settling to 0.5 LSB | at most 450 ns | 217 ns | 224 ns | 170 ns | settle, schematic |
-| lowest S in amplify, code 255 | printed | 131 mV | 185 mV | 82 mV | settle, schematic |
-| phase margin, reset | at least 55 deg | 72.4 deg | 72.9 deg | 70.3 deg | pm, schematic |
-| phase margin, amplify (OUT 0.30 and 1.30 V) | at least 55 deg | 92.6 deg | 94.0 deg | 90.8 deg | pm, schematic |
-| bias start-up, 1 us and 1 ms ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup, schematic |
-| PSRR at 10 kHz, lowest of codes 0 128 255 | at least 50 dB | 63.8 dB | 61.1 dB | 62.6 dB | psrr, schematic |
-| PSRR at 1 MHz, lowest of codes 0 128 255 | at least 15 dB (stretch 25) | 50.5 dB | 46.9 dB | 52.3 dB | psrr, schematic |
-| supply current, clocked | at most 350 uA | 198 uA | tt only | tt only | supply, schematic |
-| OUT disturbance, 50 mVpp 1 MHz ripple | printed | 17.0 mV | 20.7 mV | 6.0 mV | ripple, schematic |
-| smallest phase gap | at least 2 ns | 3.3 ns | 5.5 ns | 2.5 ns | seq_gaps, schematic |
+| function error, codes 0 1 64 127 128 192 254 255 | at most 1 LSB | 0.20 LSB | 0.14 LSB | 0.29 LSB | function, extracted array |
+| error at code 255 | printed | 0.26 mV | 0.30 mV | 0.31 mV | function, extracted array |
+| code-128 error after auto-zero, 20 seeds | within 3.9 mV | 0.18 to 0.60 mV | 0.16 to 0.57 mV | 0.31 to 0.73 mV | code128, extracted array |
+| op-amp offset before auto-zero, 20 seeds | printed | -5.3 to 2.5 mV | -4.9 to 2.9 mV | -6.5 to 1.2 mV | code128, extracted array |
+| full-scale settling to 0.5 LSB, from the falling CLK edge | at most 450 ns | 190 ns | 294 ns | 135 ns | settle, extracted array |
+| lowest S in amplify, code 255 | printed | 140 mV | 191 mV | 94 mV | settle, extracted array |
+| phase margin, reset | at least 55 deg | 71.4 deg | 72.0 deg | 69.2 deg | pm, extracted array |
+| phase margin, amplify (OUT 0.30 and 1.30 V) | at least 55 deg | 93.2 deg | 94.5 deg | 91.5 deg | pm, extracted array |
+| bias start-up, 1 us and 1 ms ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup, bias and op-amp |
+| PSRR at 10 kHz, lowest of codes 0 128 255 | at least 50 dB | 64.4 dB | 61.6 dB | 63.3 dB | psrr, extracted array |
+| PSRR at 1 MHz, lowest of codes 0 128 255 | at least 15 dB (stretch 25) | 50.6 dB | 46.9 dB | 52.6 dB | psrr, extracted array |
+| supply current, clocked | at most 350 uA | 198 uA | tt only | tt only | supply, extracted array |
+| OUT change at the end of amplify, 50 mVpp 1 MHz ripple | printed | 1.27 mV | 1.79 mV | 0.87 mV | ripple, extracted array |
+| peak OUT change once settled, same ripple | printed | 2.38 mV | 2.96 mV | 1.94 mV | ripple, extracted array |
+| smallest phase gap | at least 2 ns | 3.3 ns | 5.5 ns | 2.5 ns | seq_gaps, synthesised sequencer |
+
+The ripple bench puts VDD edges 20 ns before each phase ends in one run and 200 ns into each phase in another, and
+compares OUT 3 ns before CLK rises with a clean run in the same session. The crossing corners and wider mismatch
+runs, which CI does not make, are recorded in doc/crossings.md and doc/mismatch.md, and they met every limit.
 
 DNL, INL and the agreement of the model with the transistors need the real-number model, which is not built yet.
 The same holds for the logic bench and the OpenROAD flow of the sequencer. These rows, and every other open item,
@@ -66,12 +72,13 @@ checkerboard, so each of its 256 units sits between bit units. Each bit's units 
 centre, and bits 3 to 0 and BT share the two centre rows. S runs on metal4 over its units, and each row's bottom-plate
 tracks run on metal2 under the plates to metal3 buses at the right edge. The script writes
 build/gds/jarcap_array.gds, and `signoff run signoff/jarcap_array.toml` checks DRC and LVS and runs the array bench
-on the extracted netlist with the seed's mismatch.
+on the extracted netlist with the seed's mismatch. In the CI run of 2026-12-25, DRC found no errors, LVS matched, and
+the layout fault (tests/faults/array_bit_swap.patch, which draws two B2 units on B1) was caught by LVS.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| DNL from the bit charges against C_F, end-point LSB, 20 seeds | at most 0.5 LSB | ARRAY_DNL | array, extracted |
-| gain error, C_F against all bits and BT, 20 seeds | within 0.1 % | ARRAY_GAIN | array, extracted |
+| DNL from the bit charges against C_F, end-point LSB, 20 seeds | at most 0.5 LSB | 0.05 to 0.13 LSB | 0.04 to 0.12 LSB | 0.05 to 0.14 LSB | array, extracted |
+| gain error, C_F against all bits and BT, 20 seeds | within 0.1 % | -0.068 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted |
 
 ## Ports
 

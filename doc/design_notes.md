@@ -141,14 +141,16 @@ the 60 fF estimate, and 77 fF from B7 to ground against 82 fF.
 ## Measurements
 
 **Settling reference edge (DR11).** settle measured from PH2 rising, which lags the falling CLK edge by the non-overlap
-gaps. On the same tt run with the extracted array, the band crossing is 194.5 ns after PH2 and 201.3 ns after the
-falling CLK edge at the DAC's pin, so the old figure was 6.8 ns short. The measurement now starts at the CLK pin.
+gaps. In a copy of the tt run deck on the first drawing of the array, the band crossing came 194.5 ns after PH2 and
+201.3 ns after the falling CLK edge at the DAC's pin, so the old figure was 6.8 ns short. The measurement now starts
+at the CLK pin.
 
 **Supply ripple figure (DR10).** disturb_mv was the peak difference between the ripple run and the clean run over
 whole amplify phases, so it read 17.0 mV at tt (schematic array). That peak was the switching kick 11 ns into amplify,
 which lands a fraction of a ns apart in the two runs while OUT is still stepping, and it said nothing about the level
 that the buck samples. disturb_mv is now the largest change of OUT 3 ns before CLK rises, over one run with VDD edges
 20 ns before each phase ends and one with edges 200 ns into each phase. disturb_settled_mv is the peak change once
-the clean OUT has settled within 0.5 LSB of its final value. With the extracted array at tt (`signoff sim
-signoff/jarcap.toml ripple --corner tt`) they read 1.27 mV and 2.38 mV, the latter from the edge 20 ns before the end
-of amplify. The edge 200 ns into amplify gives 0.08 mV at the end of amplify and 1.71 mV of settled peak.
+the clean OUT has settled within 0.5 LSB of its final value. With the extracted array at tt they read 1.27 mV and
+2.38 mV in the CI run of 2026-12-25, the latter from the edge 20 ns before the end of amplify. On the first drawing
+of the array (`signoff sim signoff/jarcap.toml ripple --corner tt`), the run with edges 200 ns into each phase gave
+0.08 mV at the end of amplify and 1.71 mV of settled peak.
