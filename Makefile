@@ -61,26 +61,27 @@ test: $(SEQ_NETLIST) $(ARRAY_GDS) tcltests | check-tools
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Runs outside CI, recorded in doc/crossings.md and doc/mismatch.md (EXTRA_OUT=DIR moves their folders)
+EXTRA_DIR = $(or $(EXTRA_OUT),build/extra)
 .PHONY: crossings mismatch blocks
 
 # Run the short benches once at each crossing
 crossings: $(SEQ_NETLIST) $(ARRAY_GDS) | check-tools
-	@mkdir -p $(or $(EXTRA_OUT),build/extra)
+	@mkdir -p $(EXTRA_DIR)
 	set -o pipefail; signoff sim bench/extra/crossings.toml pm startup settle seq_gaps \
 	  --corner ss_hot,ff_cold,ff_hot_low,ss_rc_low,ss_rc_low_fast,ff_rc_high,ff_rc_high_slow \
-	  -j 2 --out $(or $(EXTRA_OUT),build/extra)/crossings 2>&1 | tee $(or $(EXTRA_OUT),build/extra)/crossings.log
+	  -j 2 --out $(EXTRA_DIR)/crossings 2>&1 | tee $(EXTRA_DIR)/crossings.log
 
 # Run settle, pm and psrr with 20 seeds at their worst corners
 mismatch: $(SEQ_NETLIST) $(ARRAY_GDS) | check-tools
-	@mkdir -p $(or $(EXTRA_OUT),build/extra)
+	@mkdir -p $(EXTRA_DIR)
 	set -o pipefail; signoff sim bench/extra/mismatch.toml settle pm psrr \
-	  -j 2 --out $(or $(EXTRA_OUT),build/extra)/mismatch 2>&1 | tee $(or $(EXTRA_OUT),build/extra)/mismatch.log
+	  -j 2 --out $(EXTRA_DIR)/mismatch 2>&1 | tee $(EXTRA_DIR)/mismatch.log
 
 # Run the block decks of the reset switch and the supply currents
 blocks: $(ARRAY_GDS) | check-tools
-	@mkdir -p $(or $(EXTRA_OUT),build/extra)
+	@mkdir -p $(EXTRA_DIR)
 	set -o pipefail; signoff sim bench/extra/blocks.toml reset_switch block_current \
-	  -j 2 --out $(or $(EXTRA_OUT),build/extra)/blocks 2>&1 | tee $(or $(EXTRA_OUT),build/extra)/blocks.log
+	  -j 2 --out $(EXTRA_DIR)/blocks 2>&1 | tee $(EXTRA_DIR)/blocks.log
 
 clean:
 	rm -rf build

@@ -15,5 +15,5 @@ let q_b1 = 2e-14
 let q_b0 = 1e-14
 .endc
 
-.include ../../bench/array_measure.spice
+.include bench/measure/array.spice
 .end

@@ -17,6 +17,6 @@ Cs S VSS 1p
 
 Xdut s f bt b7 b6 b5 b4 b3 b2 b1 b0 0 jarcap_array
 
-.include ../../bench/array_charges.spice
-.include ../../bench/array_measure.spice
+.include bench/measure/array_charges.spice
+.include bench/measure/array.spice
 .end

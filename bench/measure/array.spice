@@ -69,7 +69,7 @@ if array_ok gt 0.5
   end
   echo "ratio_bt = $&ratio_bt"
 else
-  echo "array_measure: a charge is missing or outside half a share of its ideal; no figures"
+  echo "array: a charge is missing or outside half a share of its ideal; no figures"
   quit 1
 end
 .endc

@@ -154,3 +154,20 @@ the clean OUT has settled within 0.5 LSB of its final value. With the extracted 
 2.38 mV in the CI run of 2026-12-25, the latter from the edge 20 ns before the end of amplify. On the first drawing
 of the array (`signoff sim signoff/jarcap.toml ripple --corner tt`), the run with edges 200 ns into each phase gave
 0.08 mV at the end of amplify and 1.71 mV of settled peak.
+
+**Averages on a ramp.** The start-up measurement first took `meas avg`, which read about 1e-4 away from the integral
+over the same window on a ramping current, and clips a window that runs past the end of the run without a word. It
+now integrates the meter current and refuses a window outside the run. The supply measurement keeps `meas avg` over
+whole periods but refuses a run that ends before its window does.
+
+**Failed meas lines in the log.** signoff refuses a log in which a meas found nothing, so a measurement that walks the
+CLK falls one by one must not ask for the fall after the last. The ripple measurement finds the last fall first and
+stops there.
+
+**Vector checks in control scripts.** `if $?&name = 0` did not stop the supply measurement when its input vector was
+missing (its known-answer test caught it), because ngspice does not compare the expanded flag that way. Every
+measurement now joins the flags into a string and compares it with `ne`.
+
+**Fault patch context.** Stating each device group's reason once, above the group, changed the lines around the
+start-up device, so tests/faults/startup_open.patch applied only with fuzz. The patch was made again from the
+current bias file.
