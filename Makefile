@@ -5,12 +5,16 @@ export PDK_ROOT
 export TMPDIR := /tmp
 SHELL := /bin/bash
 
-TOOLS := tclsh yosys ngspice magic signoff patch
+TOOLS := tclsh yosys openroad sta ngspice magic iverilog vvp signoff patch
 SEQ_NETLIST := build/seq/jarcap_seq.spice
+ROUTED_NETLIST := build/flow/jarcap_seq.spice
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_RESULTS := build/flow/results/sky130hd/jarcap_seq/base
+FLOW_INPUTS := flow/config.mk flow/jarcap_seq.sdc flow/keep_cells.tcl flow/skip_tree.tcl
 ARRAY_GDS := build/gds/jarcap_array.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check-tools seq array layout function test tcltests signoff clean
+.PHONY: all check-tools seq flow array layout function test tcltests signoff clean
 
 all: function
 
@@ -26,9 +30,27 @@ check-tools:
 
 # Synthesise the sequencer and write its SPICE netlist
 seq: $(SEQ_NETLIST)
-$(SEQ_NETLIST): rtl/jarcap_seq.sv synth/jarcap_seq.tcl synth/netlist_spice.tcl | check-tools
+$(SEQ_NETLIST): rtl/jarcap_seq.sv synth/jarcap_seq.tcl synth/netlist_spice.tcl synth/kept_cells.tcl | check-tools
 	@mkdir -p build/seq
 	yosys -q -l build/seq/yosys.log -c synth/jarcap_seq.tcl
+
+# Place and route the sequencer with the stock ORFS flow, from a clean folder every time
+# The flow's own log goes to build/flow/flow.log, and only its stage lines are shown.
+flow: $(ROUTED_NETLIST)
+$(FLOW_RESULTS)/6_final.v: $(SEQ_NETLIST) $(FLOW_INPUTS) | check-tools
+	@test -f $(FLOW_HOME)/Makefile || { echo "make: FLOW_HOME ($(FLOW_HOME)) holds no ORFS flow" >&2; exit 1; }
+	rm -rf build/flow
+	@mkdir -p build/flow
+	@set -o pipefail; start=$$(date +%s); \
+	$(MAKE) --no-print-directory -C build/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) finish \
+	  2>&1 | tee build/flow/flow.log | grep --line-buffered -E '^Running |\[ERROR' || \
+	  { tail -30 build/flow/flow.log; echo "make: the ORFS flow failed; see build/flow/flow.log" >&2; exit 1; }; \
+	echo "make: the ORFS flow took $$(( $$(date +%s) - start )) s"
+	@test -s $@ -a -s $(FLOW_RESULTS)/6_final.spef || { echo "make: the flow wrote no routed netlist or SPEF" >&2; exit 1; }
+
+# Write the routed netlist with one wire capacitor a net for the decks
+$(ROUTED_NETLIST): $(FLOW_RESULTS)/6_final.v flow/routed_netlist.tcl synth/netlist_spice.tcl | check-tools
+	yosys -q -c flow/routed_netlist.tcl
 
 # Type out the array netlist again (committed beside its script)
 array: | check-tools
@@ -44,17 +66,17 @@ $(ARRAY_GDS): layout/jarcap_array.tcl | check-tools
 	@test -s $@ || { tail -20 build/gds/jarcap_array.log; echo "make: magic wrote no $@" >&2; exit 1; }
 
 # Run the whole DAC at tt and print its output per code
-function: $(SEQ_NETLIST) $(ARRAY_GDS) | check-tools
+function: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
 	signoff sim signoff/jarcap.toml function --corner tt
 
 tcltests: | check-tools
 	tclsh tests/all.tcl
 
-signoff: $(SEQ_NETLIST) $(ARRAY_GDS) | check-tools
+signoff: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
 	signoff run signoff/jarcap.toml
 
 # Everything CI runs
-test: $(SEQ_NETLIST) $(ARRAY_GDS) tcltests | check-tools
+test: $(ROUTED_NETLIST) $(ARRAY_GDS) tcltests | check-tools
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "== CPU time of the sign-off runs"; tclsh tools/cpu_table.tcl || status=1; \
@@ -65,14 +87,14 @@ EXTRA_DIR = $(or $(EXTRA_OUT),build/extra)
 .PHONY: crossings mismatch blocks
 
 # Run the short benches once at each crossing
-crossings: $(SEQ_NETLIST) $(ARRAY_GDS) | check-tools
+crossings: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
 	set -o pipefail; signoff sim bench/extra/crossings.toml pm startup settle seq_gaps \
 	  --corner ss_hot,ff_cold,ff_hot_low,ss_rc_low,ss_rc_low_fast,ff_rc_high,ff_rc_high_slow \
 	  -j 2 --out $(EXTRA_DIR)/crossings 2>&1 | tee $(EXTRA_DIR)/crossings.log
 
 # Run settle, pm and psrr with 20 seeds at their worst corners
-mismatch: $(SEQ_NETLIST) $(ARRAY_GDS) | check-tools
+mismatch: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
 	set -o pipefail; signoff sim bench/extra/mismatch.toml settle pm psrr \
 	  -j 2 --out $(EXTRA_DIR)/mismatch 2>&1 | tee $(EXTRA_DIR)/mismatch.log

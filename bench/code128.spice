@@ -1,6 +1,6 @@
 Jarcap code-128 error after auto-zero: one reset and one amplify
 .include spice/jarcap_dac.spice
-.include build/seq/jarcap_seq.spice
+.include build/flow/jarcap_seq.spice
 .include bench/harness.spice
 
 * Supplies

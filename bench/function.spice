@@ -1,6 +1,6 @@
 Jarcap function: codes 0 1 64 127 128 192 254 255, one per clock
 .include spice/jarcap_dac.spice
-.include build/seq/jarcap_seq.spice
+.include build/flow/jarcap_seq.spice
 .include bench/harness.spice
 
 * Supplies

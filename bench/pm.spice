@@ -58,6 +58,9 @@ save v(xreset_v.outa) v(xreset_v.out) i(v.xreset_i.vprobe)
 + v(xlow_v.outa) v(xlow_v.out) i(v.xlow_i.vprobe)
 + v(xhigh_v.outa) v(xhigh_v.out) i(v.xhigh_i.vprobe)
 ac dec 40 1k 1g
+wrdata pm_probes.txt v(xreset_v.outa) v(xreset_v.out) i(v.xreset_i.vprobe)
++ v(xlow_v.outa) v(xlow_v.out) i(v.xlow_i.vprobe)
++ v(xhigh_v.outa) v(xhigh_v.out) i(v.xhigh_i.vprobe)
 .endc
 .include bench/measure/pm.spice
 .end

@@ -42,6 +42,7 @@ end
 * Supply gain to OUT at each level
 save v(xcode0.out) v(xcode128.out) v(xcode255.out)
 ac dec 10 1k 10meg
+wrdata psrr_out.txt v(xcode0.out) v(xcode128.out) v(xcode255.out)
 .endc
 .include bench/measure/psrr.spice
 .end

@@ -1,6 +1,6 @@
 Jarcap supply ripple: 50 mVpp 1 MHz square on VDD at code 128
 .include spice/jarcap_dac.spice
-.include build/seq/jarcap_seq.spice
+.include build/flow/jarcap_seq.spice
 .include bench/harness.spice
 
 * Supply with ripple in series, edges 20 ns before each phase ends

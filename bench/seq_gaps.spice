@@ -1,5 +1,5 @@
 Jarcap sequencer phase gaps
-.include build/seq/jarcap_seq.spice
+.include build/flow/jarcap_seq.spice
 
 * Supply the sequencer and the input buffers apart
 Vdd vdd 0 {vdd}

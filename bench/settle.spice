@@ -1,6 +1,6 @@
 Jarcap settling: one reset, then code 255 held in amplify for 3 us
 .include spice/jarcap_dac.spice
-.include build/seq/jarcap_seq.spice
+.include build/flow/jarcap_seq.spice
 .include bench/harness.spice
 
 * Supplies
@@ -23,6 +23,7 @@ let settle_out = v(out)
 let settle_clk = v(xh.clk)
 let settle_s = v(xh.xdut.s)
 set settle_final = 3.499u
+wrdata settle_out.txt v(out)
 .endc
 .include bench/measure/settle.spice
 .end

@@ -1,6 +1,6 @@
 Jarcap supply current, clocked at 1 MHz
 .include spice/jarcap_dac.spice
-.include build/seq/jarcap_seq.spice
+.include build/flow/jarcap_seq.spice
 .include bench/harness.spice
 
 * Supplies

@@ -87,7 +87,10 @@ module jarcap_seq (
 
     (* keep = 1, dont_touch = "true" *)
     sky130_fd_sc_hd__inv_1 ph2_invert (.A(PH2), .Y(ph2_n));
-    jarcap_seq_delay ph2_fall_delay (.A(ph2_n), .X(ph2_off));
+    // Clear this chain at once when PH2 rises. RST_N can end amplify a few ns
+    // after PH2 rose, and a plain chain would still hold the old high level and
+    // close PH1E and PH1 with no gap, then open them again.
+    jarcap_seq_delay #(.CLEAR(1)) ph2_fall_delay (.A(ph2_n), .X(ph2_off));
 
     // Capture the code on falling CLK
     // RST_N clears the code only once PH1 is back high. Clearing it in
@@ -110,7 +113,8 @@ module jarcap_seq (
 endmodule
 
 module jarcap_seq_delay #(
-    parameter int STAGES = 8
+    parameter int STAGES = 8,
+    parameter bit CLEAR  = 0
 ) (
     input  wire A,
     output wire X
@@ -125,8 +129,17 @@ module jarcap_seq_delay #(
     // -40 C with a BSIM4 parameter error in its long PMOS, and dlymetal6s6s_1
     // needs 18 stages a gap, which makes the whole-DAC decks slow.
     for (genvar i = 0; i < STAGES; i++) begin : stage
-        (* keep = 1, dont_touch = "true" *)
-        sky130_fd_sc_hd__clkdlybuf4s50_1 delay_cell (.A(tap[i]), .X(tap[i+1]));
+        if (CLEAR) begin : cleared
+            wire delayed;
+            (* keep = 1, dont_touch = "true" *)
+            sky130_fd_sc_hd__clkdlybuf4s50_1 delay_cell (.A(tap[i]), .X(delayed));
+            (* keep = 1, dont_touch = "true" *)
+            sky130_fd_sc_hd__and2_1 clear_gate (.A(delayed), .B(A), .X(tap[i+1]));
+        end
+        else begin : plain
+            (* keep = 1, dont_touch = "true" *)
+            sky130_fd_sc_hd__clkdlybuf4s50_1 delay_cell (.A(tap[i]), .X(tap[i+1]));
+        end
     end
 
     assign X = tap[STAGES];

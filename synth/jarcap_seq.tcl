@@ -58,4 +58,8 @@ write_json $build/jarcap_seq.json
 step "writing $build/jarcap_seq.spice"
 exec tclsh synth/netlist_spice.tcl $build/jarcap_seq.json $cells $build/jarcap_seq.spice {*}$ports >@ stdout
 
+# List the kept cells, which the flow makes dont_touch and checks after routing
+step "writing $build/jarcap_seq.kept"
+exec tclsh synth/kept_cells.tcl $build/jarcap_seq.json $build/jarcap_seq.kept >@ stdout
+
 step "done"

@@ -1,0 +1,75 @@
+# Jarcap agreement bench: model against transistors
+
+source [file join [file dirname [info script]] model_lib.tcl]
+source [file join [file dirname [info script]] .. tools linearity.tcl]
+
+model::main {
+    set codes {0 1 2 4 8 15 16 31 32 63 64 127 128 191 192 255}
+    set folder [model::run_setting SIGNOFF_DIR]
+
+    # Measure the blocks for the model at this corner
+    set params [model::measure $folder]
+
+    # Write the code sources, one code a clock from the rising edge at k us
+    # Each bit holds its level until the next rising edge, with 1 ns edges.
+    set sources {}
+    foreach bit {7 6 5 4 3 2 1 0} {
+        set points [list 0 [expr {([lindex $codes 0] >> $bit) & 1 ? "{vdd}" : 0}]]
+        set level [lindex $points 1]
+        for {set k 1} {$k < [llength $codes]} {incr k} {
+            set next [expr {([lindex $codes $k] >> $bit) & 1 ? "{vdd}" : 0}]
+            if {$next ne $level} {
+                lappend points ${k}u $level [format "%d.001u" $k] $next
+                set level $next
+            }
+        }
+        lappend sources "Vd$bit d${bit}_in 0 pwl([join $points])"
+    }
+    set clocks [llength $codes]
+
+    # Include the kit's cells, which a command bench does not get from signoff
+    set cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    set body [join [list ".include $cells" {*}$sources \
+        ".control" "set agree_stop = ${clocks}u" "let agree_clocks = $clocks" ".endc" \
+        ".include bench/agree.spice"] \n]
+
+    # Run the whole DAC on transistors
+    model::say "whole DAC on transistors at [llength $codes] codes"
+    set log [model::ngspice $folder transistors $body]
+    set transistors {}
+    foreach line [split $log \n] {
+        if {[regexp {^agree_out = (\S+)\s*$} $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "unreadable OUT sample: $line"
+            }
+            lappend transistors $value
+        }
+    }
+    if {[llength $transistors] != $clocks} {
+        error "got [llength $transistors] OUT samples for $clocks codes; see [file join $folder transistors.log]"
+    }
+
+    # Take Vres from code 0, the first reset-to-amplify of the same run
+    # Code 0 then agrees by construction, and the other fifteen codes are the test.
+    set params_path [file join $folder model_params.txt]
+    model::write_params $params_path $params 0.0
+    set model_out [linearity::read [model::sweep $folder $params_path]]
+    set v_res [expr {[lindex $transistors 0] - [lindex $model_out 0]}]
+    model::write_params $params_path $params $v_res
+    model::say [format "Vres %.4f mV; model over 256 codes" [expr {$v_res * 1e3}]]
+    set model_out [linearity::read [model::sweep $folder $params_path]]
+
+    # Compare at every code
+    set worst 0.0
+    foreach code $codes measured $transistors {
+        set modelled [lindex $model_out $code]
+        set diff [expr {($modelled - $measured) * 1e3}]
+        model::say [format "code %3d: transistors %.6f V, model %.6f V, difference %+.4f mV" $code $measured $modelled $diff]
+        if {abs($diff) > abs($worst)} {
+            set worst $diff
+        }
+    }
+    puts [format "max_diff_mv = %.6g" [expr {abs($worst)}]]
+    puts [format "offset_mv = %.6g" [expr {([lindex $transistors 0] - $model::vrefn) * 1e3}]]
+    puts [format "v_res_mv = %.6g" [expr {$v_res * 1e3}]]
+}

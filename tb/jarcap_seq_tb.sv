@@ -1,0 +1,289 @@
+// Jarcap sequencer logic bench
+
+`timescale 1ns / 1ps
+
+module jarcap_seq_tb;
+
+    localparam real HALF_NS = 500.0;
+
+    // Every phase gap is one chain of eight 0.5 ns delay cells
+    localparam real GAP_MIN_NS = 4.0;
+
+    // PH1E and PH1 return one chain after RST_N falls
+    localparam real RESET_SETTLE_NS = 5.0;
+
+    localparam real OUT_TOLERANCE = 1e-6;
+    localparam int  RANDOM_CODES = 200;
+    localparam int  SEED = 7919;
+    localparam real TIME_LIMIT_NS = 300000.0;
+
+    // Read edge times 1 ps after an edge, so that every edge of the same time step is recorded first
+    localparam real SETTLE_STEP_NS = 0.001;
+
+    real vdd = 1.8, vss = 0.0, vrefp = 1.3, vrefn = 0.3, vcm = 0.3;
+    real out;
+    logic clk = 1'b1;
+    logic rst_n = 1'bx;
+    logic [7:0] d = 8'h00;
+
+    jarcap_dac_model dut (
+        .VDD(vdd), .VSS(vss), .VREFP(vrefp), .VREFN(vrefn), .VCM(vcm),
+        .CLK(clk), .RST_N(rst_n),
+        .D7(d[7]), .D6(d[6]), .D5(d[5]), .D4(d[4]),
+        .D3(d[3]), .D2(d[2]), .D1(d[1]), .D0(d[0]),
+        .OUT(out)
+    );
+
+    // Sequencer pins
+    wire ph1e = dut.seq.PH1E;
+    wire ph1  = dut.seq.PH1;
+    wire ph2  = dut.seq.PH2;
+    wire [7:0] selp = {dut.seq.SELP7, dut.seq.SELP6, dut.seq.SELP5, dut.seq.SELP4,
+                       dut.seq.SELP3, dut.seq.SELP2, dut.seq.SELP1, dut.seq.SELP0};
+    wire [7:0] seln = {dut.seq.SELN7, dut.seq.SELN6, dut.seq.SELN5, dut.seq.SELN4,
+                       dut.seq.SELN3, dut.seq.SELN2, dut.seq.SELN1, dut.seq.SELN0};
+
+    int failures = 0;
+    int amplify_checks = 0;
+    bit armed = 1'b0;
+    bit amplified [256];
+
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL at %0.3f ns: %s", $realtime, what);
+    endtask
+
+    // Clock at 1 MHz, high for reset
+    always #(HALF_NS) clk = ~clk;
+
+    // Expect amplify after a rising edge with RST_N high, on the code that D held at the falling edge
+    logic run_expected = 1'b0;
+    logic [7:0] code_expected = 8'h00;
+    logic [7:0] d_at_rise = 8'h00;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) run_expected <= 1'b0;
+        else        run_expected <= 1'b1;
+    end
+
+    always @(negedge clk) begin
+        if (rst_n) code_expected = d;
+        else       code_expected = 8'h00;
+    end
+
+    always @(posedge clk) d_at_rise = d;
+
+    // Record phase edges
+    realtime ph1e_fall = -1.0e9, ph1_fall = -1.0e9, ph2_rise = -1.0e9, ph2_fall = -1.0e9;
+    realtime reset_fall = -1.0e9;
+
+    always @(negedge ph1e)  ph1e_fall  = $realtime;
+    always @(negedge ph1)   ph1_fall   = $realtime;
+    always @(posedge ph2)   ph2_rise   = $realtime;
+    always @(negedge ph2)   ph2_fall   = $realtime;
+    always @(negedge rst_n) reset_fall = $realtime;
+
+    // Check the order leaving reset
+    always @(negedge ph1) if (armed) begin
+        realtime now;
+        now = $realtime;
+        #(SETTLE_STEP_NS);
+        if (ph1e !== 1'b0)
+            fail($sformatf("PH1 fell while PH1E was %b", ph1e));
+        else if (now - ph1e_fall < GAP_MIN_NS)
+            fail($sformatf("PH1 fell %0.3f ns after PH1E, less than %0.1f ns", now - ph1e_fall, GAP_MIN_NS));
+    end
+
+    always @(posedge ph2) if (armed) begin
+        realtime now;
+        now = $realtime;
+        #(SETTLE_STEP_NS);
+        if (ph1 !== 1'b0 || ph1e !== 1'b0)
+            fail($sformatf("PH2 rose while PH1E was %b and PH1 was %b", ph1e, ph1));
+        else if (now - ph1_fall < GAP_MIN_NS)
+            fail($sformatf("PH2 rose %0.3f ns after PH1 fell, less than %0.1f ns", now - ph1_fall, GAP_MIN_NS));
+    end
+
+    // Check that SELN rises a chain after PH2, with PH2D
+    logic [7:0] seln_last = 8'h00;
+
+    always @(seln) begin
+        logic [7:0] rising;
+        realtime now;
+        rising = seln & ~seln_last;
+        seln_last = seln;
+        now = $realtime;
+        if (armed && rising != 8'h00) begin
+            #(SETTLE_STEP_NS);
+            if (ph2 !== 1'b1)
+                fail($sformatf("SELN %b rose while PH2 was %b", rising, ph2));
+            else if (now - ph2_rise < GAP_MIN_NS)
+                fail($sformatf("SELN %b rose %0.3f ns after PH2, less than %0.1f ns", rising, now - ph2_rise, GAP_MIN_NS));
+        end
+    end
+
+    // Check the order leaving amplify
+    always @(negedge ph2) if (armed) begin
+        #(SETTLE_STEP_NS);
+        if (seln !== 8'h00) fail($sformatf("SELN %b still high after PH2 fell", seln));
+    end
+
+    always @(posedge ph1) if (armed) begin
+        realtime now;
+        now = $realtime;
+        #(SETTLE_STEP_NS);
+        if (ph2 !== 1'b0)
+            fail("PH1 rose while PH2 was high");
+        else if (now - ph2_fall < GAP_MIN_NS)
+            fail($sformatf("PH1 rose %0.3f ns after PH2 fell, less than %0.1f ns", now - ph2_fall, GAP_MIN_NS));
+    end
+
+    always @(posedge ph1e) if (armed) begin
+        realtime now;
+        now = $realtime;
+        #(SETTLE_STEP_NS);
+        if (ph2 !== 1'b0)
+            fail("PH1E rose while PH2 was high");
+        else if (now - ph2_fall < GAP_MIN_NS)
+            fail($sformatf("PH1E rose %0.3f ns after PH2 fell, less than %0.1f ns", now - ph2_fall, GAP_MIN_NS));
+    end
+
+    // Check overlaps at every change
+    // These are read at once, not 1 ps later, because the model reacts to the same instant.
+    always @(ph1e, ph1, ph2, selp, seln) if (armed) begin
+        if (ph2 !== 1'b0 && (ph1 !== 1'b0 || ph1e !== 1'b0))
+            fail($sformatf("phase overlap: PH1E %b PH1 %b PH2 %b", ph1e, ph1, ph2));
+        if ((selp & seln) !== 8'h00)
+            fail($sformatf("select overlap: SELP %b SELN %b", selp, seln));
+    end
+
+    // Check the reset hold at every change
+    task automatic check_reset_hold(input string when);
+        if (ph1e !== 1'b1 || ph1 !== 1'b1 || ph2 !== 1'b0 || seln !== 8'h00 || selp !== 8'hff)
+            fail($sformatf("%s with RST_N low: PH1E %b PH1 %b PH2 %b SELP %b SELN %b",
+                           when, ph1e, ph1, ph2, selp, seln));
+    endtask
+
+    always @(ph1e, ph1, ph2, selp, seln)
+        if (armed && !rst_n && $realtime - reset_fall >= RESET_SETTLE_NS) check_reset_hold("output change");
+
+    always @(negedge rst_n) begin
+        #(RESET_SETTLE_NS);
+        if (armed && !rst_n) check_reset_hold("settled");
+    end
+
+    // Check that no phase leaves reset while RST_N is low
+    always @(negedge ph1e) if (armed && !rst_n) fail("PH1E fell with RST_N low");
+    always @(negedge ph1)  if (armed && !rst_n) fail("PH1 fell with RST_N low");
+    always @(posedge ph2)  if (armed && !rst_n) fail("PH2 rose with RST_N low");
+
+    // Check OUT for NaN at every change
+    always @(out) if (armed && out != out) fail("OUT is NaN");
+
+    // Check the state and OUT against the reference
+    function automatic real expected_out(input logic [7:0] code);
+        return vcm + code / 256.0 * (vrefp - vrefn);
+    endfunction
+
+    task automatic check_state(input bit phase_end);
+        real target;
+        if (!rst_n && $realtime - reset_fall < RESET_SETTLE_NS) return;
+
+        if (run_expected && !clk) begin
+            if (ph1e !== 1'b0 || ph1 !== 1'b0 || ph2 !== 1'b1)
+                fail($sformatf("not in amplify: PH1E %b PH1 %b PH2 %b", ph1e, ph1, ph2));
+            if (seln !== code_expected || selp !== ~code_expected)
+                fail($sformatf("SELP %b SELN %b in amplify, expected code %b (D at the falling edge), D at the rising edge was %b",
+                               selp, seln, code_expected, d_at_rise));
+            target = expected_out(code_expected);
+            if (phase_end) begin
+                amplify_checks++;
+                amplified[code_expected] = 1'b1;
+            end
+        end
+        else begin
+            if (ph1e !== 1'b1 || ph1 !== 1'b1 || ph2 !== 1'b0 || seln !== 8'h00 || selp !== 8'hff)
+                fail($sformatf("not in reset: PH1E %b PH1 %b PH2 %b SELP %b SELN %b", ph1e, ph1, ph2, selp, seln));
+            target = vcm;
+        end
+
+        if (phase_end && !(out - target <= OUT_TOLERANCE && target - out <= OUT_TOLERANCE))
+            fail($sformatf("OUT %.9f V at the end of %s, expected %.9f V",
+                           out, (run_expected && !clk) ? "amplify" : "reset", target));
+    endtask
+
+    // Sample after the edges have settled and 1 ns before the next clock edge
+    initial begin
+        wait (armed);
+        forever begin
+            @(clk);
+            #100;
+            check_state(1'b0);
+            #399;
+            check_state(1'b1);
+        end
+    end
+
+    // Pull RST_N low in a reset phase, then at instants inside each gap and in amplify
+    task automatic pulse_reset(input realtime start, input realtime stop, input string where);
+        #(start - $realtime);
+        $display("RST_N low at %0.3f ns, %s", $realtime, where);
+        rst_n = 1'b0;
+        #(stop - start);
+        rst_n = 1'b1;
+        $display("RST_N high at %0.3f ns", $realtime);
+    endtask
+
+    // Take RST_N low from unknown, since the registers clear on its falling edge alone
+    initial begin
+        #1;
+        rst_n = 1'b0;
+        #199;
+        rst_n = 1'b1;
+        pulse_reset( 30250.0,  33250.0, "in a reset phase, held three periods");
+        pulse_reset( 60737.3,  62811.7, "in amplify");
+        pulse_reset( 90502.0,  91123.4, "between PH1E and PH1 leaving reset");
+        pulse_reset(120506.0, 121902.6, "between PH1 and PH2");
+        pulse_reset(150510.0, 151644.4, "between PH2 and SELN");
+        pulse_reset(180002.0, 182499.1, "between PH2 and PH1 leaving amplify");
+    end
+
+    // Drive the codes, D changing on the rising edge
+    int directed[$] = '{0, 1, 2, 4, 8, 15, 16, 31, 32, 63, 64, 127, 128, 191, 192, 255};
+
+    initial begin
+        integer seed;
+        seed = SEED;
+
+        #100;
+        armed = 1'b1;
+        $display("jarcap_seq_tb: %0d directed codes", directed.size());
+        foreach (directed[k]) begin
+            @(posedge clk);
+            d <= directed[k];
+        end
+
+        $display("jarcap_seq_tb: %0d random codes, seed %0d", RANDOM_CODES, SEED);
+        for (int k = 0; k < RANDOM_CODES; k++) begin
+            @(posedge clk);
+            d <= $random(seed);
+        end
+
+        // Finish after the last amplify has been sampled
+        @(posedge clk);
+        #1;
+
+        foreach (directed[k])
+            if (!amplified[directed[k]]) fail($sformatf("code %0d never reached the end of an amplify", directed[k]));
+        $display("jarcap_seq_tb: %0d amplify ends checked", amplify_checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // Stop a run that never ends
+    initial begin
+        #(TIME_LIMIT_NS);
+        $fatal(1, "jarcap_seq_tb: no end after %0.0f ns", TIME_LIMIT_NS);
+    end
+
+endmodule

@@ -98,7 +98,16 @@ SPICE writer takes the port order as arguments and checks it against the module,
 instantiated by name only.
 
 **Icarus delays.** The kit's functional Verilog models give the delay cells zero delay, so phase order can only be
-checked on transistors (seq_gaps) or with a delay model of the cell.
+checked on transistors (seq_gaps) or with a delay model of the cell. The logic bench compiles
+tb/sky130_fd_sc_hd__clkdlybuf4s50_1.v in place of the kit's cell, with 0.5 ns a stage.
+
+**RST_N just after PH2 rises.** The logic bench pulled RST_N low 2 ns after PH2 rose and found five failures. The
+chain that delays PH2's fall (ph2_off) still held the high level from before PH2 rose, so PH1E and PH1 closed in the
+same instant as PH2 opened, opened again when the chain delivered PH2's rise, and closed once more 2 ns later. F-VCM
+and S-OUT were open for 2 ns inside reset. The window is one chain long after every falling CLK edge, so only an
+asynchronous RST_N reaches it. Each stage of that chain is now ANDed with the chain's input (and2_1), so the chain
+clears at once when PH2 rises and can only deliver a fall that PH2 has really held. The logic bench then reads 0
+failures. The other chains feed gates that amp already holds off, so a stale level in them reaches no pin.
 
 ## Benches
 
