@@ -84,7 +84,7 @@ test: $(ROUTED_NETLIST) $(ARRAY_GDS) tcltests | check-tools
 
 # Runs outside CI, recorded in doc/crossings.md and doc/mismatch.md (EXTRA_OUT=DIR moves their folders)
 EXTRA_DIR = $(or $(EXTRA_OUT),build/extra)
-.PHONY: crossings mismatch blocks
+.PHONY: crossings mismatch blocks noise plots
 
 # Run the short benches once at each crossing
 crossings: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
@@ -104,6 +104,23 @@ blocks: $(ARRAY_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
 	set -o pipefail; signoff sim bench/extra/blocks.toml reset_switch block_current \
 	  -j 2 --out $(EXTRA_DIR)/blocks 2>&1 | tee $(EXTRA_DIR)/blocks.log
+
+# Estimate the output noise, after checking that the kit's poly resistors make thermal noise
+noise: $(ARRAY_GDS) | check-tools
+	@mkdir -p $(EXTRA_DIR)
+	set -o pipefail; signoff sim bench/extra/noise.toml noise_resistor noise_dac --corner tt,ss_cold,ff_hot \
+	  -j 2 --out $(EXTRA_DIR)/noise 2>&1 | tee $(EXTRA_DIR)/noise.log
+
+# Draw the datasheet curves from fresh runs at tt: the model's worst seed, settling, loop gain and PSRR
+PLOT_RUNS = $(EXTRA_DIR)/plots
+plots: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
+	@mkdir -p $(EXTRA_DIR)
+	signoff sim signoff/jarcap.toml model settle pm psrr --corner tt -j 2 --out $(PLOT_RUNS)
+	worst=$$(tclsh doc/plots/worst.tcl $(PLOT_RUNS)/spec/values.csv dnl) && \
+	  tclsh doc/plots/linearity.tcl $(PLOT_RUNS)/spec/model/$$worst/model_codes.txt "model, worst of 20 seeds at tt"
+	tclsh doc/plots/settle.tcl $(PLOT_RUNS)/spec/settle/tt "tt, extracted array, transistors"
+	tclsh doc/plots/loop.tcl $(PLOT_RUNS)/spec/pm/tt "tt, extracted array, transistors"
+	tclsh doc/plots/psrr.tcl $(PLOT_RUNS)/spec/psrr/tt "tt, extracted array, transistors"
 
 clean:
 	rm -rf build

@@ -68,7 +68,7 @@ proc model::ngspice {folder name body} {
 
 # Measure the array charges, C_p and the op-amp's DC transfer in one session
 proc model::measure {folder} {
-    say "array charges and op-amp DC transfer at $::env(SIGNOFF_CORNER), seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : "none"}]"
+    say "array charges and op-amp DC transfer at $::env(SIGNOFF_CORNER), seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : "none (nominal)"}]"
     # Tighten the tolerances, because Vd moves by tens of microvolts over the sweep
     set log [ngspice $folder params ".option reltol=1e-6 vntol=1e-10\n.include bench/model_params.spice"]
 

@@ -6,7 +6,7 @@ hand. The table keeps each finding, its fix and the test or run that covers it. 
 the cases R1 to R4 below it, and a reading of the landed schematic design with its waveforms added DR10 to DR16.
 The figures in the failing-case column are the readers' hand estimates, not results of a run, except in DR10 and
 DR11, which come from runs of the schematic benches. The runs that cover each case are named in the last column, and
-their figures are in the README.
+their figures are in the README and doc/datasheet.md.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ their figures are in the README.
      - PH2D lags PH2 by at least 2 ns, so F-OUT closes before any SELN rises, and the VREFN drivers ramp the plates
        over 60 to 100 ns.
      - settle prints s_min_mv (lowest S in amplify at code 255) and function prints err_255_mv, every corner.
-       The ff 1.62 V 125 C crossing is not run yet (listed in signoff/pending).
+       The ff 1.62 V 125 C crossing (ff_hot_low) is in doc/crossings.md.
    * - DR3
      - Charge from VDD coupled into S lands on C_F whatever the loop gain. A pair in a VDD well gives 35 to 43 dB at
        10 kHz.
@@ -60,7 +60,10 @@ their figures are in the README.
      - A model built on the small-signal gain differs from the transistors by 0.66 to 1.2 mV at code 255.
      - moderate
      - The model solves the charge equation with the DC transfer Vd(VOUT) from a servo sweep.
-     - Model unit test on a parabolic gain curve and agree at codes 240 to 255. Not built yet (listed).
+     - rtl/jarcap_dac_model.sv solves the equation by iteration with Vd from the model bench's servo sweep
+       (0.30 to 1.30 V). tests/model.test runs the model on a parabolic gain curve and checks the known -0.93 mV
+       at code 255; tests/linearity.test checks the INL of a parabolic gain curve against its integral. The agree
+       bench compares the model with the transistors at every corner (row model_agreement), at the codes of DR12.
    * - DR8
      - With no clock history the operating point can leave SELN7 and SELP7 mid-rail, and PSRR reads about 6 dB.
      - moderate
@@ -77,21 +80,25 @@ their figures are in the README.
      - serious
      - The agree codes straddle every upper-bit carry: 0, 1, 31, 32, 63, 64, 127, 128, 191, 192, 223, 224, 239,
        240, 254 and 255.
-     - Replaced by DR12, whose codes also hold every single bit. Not built yet (listed as model_agreement).
+     - Replaced by DR12, whose codes also hold every single bit: agree bench, every corner (row
+       model_agreement).
    * - R2
      - With no edge for D, a code that changes on the CLK rising edge could be captured half old and half new.
      - serious
      - The code register captures D on the falling edge of CLK, while PH1 is still high, and the benches change D
        on the rising edge.
-     - function, code128 and seq_gaps change D on CLK rise; logic and flow constrain setup and hold later (listed).
+     - function, code128 and seq_gaps change D on CLK rise. The logic bench (tb/jarcap_seq_tb.sv) changes D on
+       the rising edge and checks that the code captured at the falling edge reaches OUT, and the flow constrains
+       D's setup and hold to the falling CLK edge at its slow and fast corners (flow/jarcap_seq.sdc, flow bench).
    * - R3
      - The non-overlap gaps are never checked on the routed sequencer, where the flow can strip or resize the delay
        cells.
      - serious
      - The delay cells carry keep attributes. The routed netlist must also keep them, and the flow must fail on a
        gap under 2 ns at the fast corner.
-     - seq_gaps bench on the synthesised netlist at every corner (row phase_gap). The routed netlist is not built
-       yet (listed).
+     - seq_gaps bench on the routed netlist with each net's wire capacitance from the flow's SPEF, every corner
+       (row phase_gap). flow/flow.tcl fails when the routed netlist lacks a delay cell or has one resized. The flow
+       cannot time the gaps themselves (DR16).
    * - R4
      - A PSRR bench at mid-scale can pass while code 255 at ss_cold gives about 47 dB.
      - serious
@@ -119,14 +126,17 @@ their figures are in the README.
      - serious
      - agree compares the model with the transistors at 0 1 2 4 8 15 16 31 32 63 64 127 128 191 192 255, which hold
        every single bit and every carry of bits 4 to 7.
-     - agree bench at every corner. Not built yet (listed as model_agreement), because it comes with the model.
+     - agree bench at every corner (row model_agreement), the model's C_i, C_F and C_p from the extracted array
+       and Vd from the op-amp in the same ngspice session, Vres from code 0 of the same run.
    * - DR13
      - The model's sampled runs, agree, the array configuration, the flow and a model fault would bring CI to 179 to
        215 CPU-minutes.
      - serious
      - The sampled model runs take no transient, agree measures Vres, the model fault aims at a short run, and the
        flow bench may read the reports of the flow built in the same CI run. CI stays within 160 CPU-minutes.
-     - CPU table of the final CI run (doc/cpu_time.md). The model, agree and flow runs are not built yet (listed).
+     - CPU table of the final CI run (doc/cpu_time.md). The model's 20-seed runs read the array and the servo
+       sweep in one ngspice session with no transient; the model fault aims at dnl_typical, one nominal run at tt;
+       the flow bench reads the reports of the flow that `make flow` built in the same CI run.
    * - DR14
      - A C_F one unit too large (a ring dummy joined to S and F) passed every row. LVS allows 1 % on merged sizes,
        array_dnl uses the end-point LSB so C_F cancels, and function at code 255 moved to 0.92 to 0.96 LSB.
@@ -149,5 +159,6 @@ their figures are in the README.
      - moderate
      - The flow keeps every delay cell as dont_touch and its script fails if the routed netlist lacks one or has it
        resized. seq_gaps on the routed netlist is the gap guard, and it runs at ff 1.98 V -40 C with the crossings.
-     - seq_gaps at the crossings (doc/crossings.md). The flow and the routed netlist are not built yet (listed as
-       the flow rows and routed_gaps).
+     - flow bench (flow/flow.tcl): keeps the delay cells dont_touch and fails on a lost or resized one; seq_gaps on
+       the routed netlist at every corner (row phase_gap) and at the crossings (doc/crossings.md). The flow's README
+       says that the gaps are left to seq_gaps.

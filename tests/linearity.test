@@ -6,56 +6,8 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools linearity.tcl]
 
-# Turn units of 1/256 V above VREFN = 0.3 V into volts
-proc volts_of {units} {
-    lmap unit $units {expr {0.3 + $unit / 256.0}}
-}
-
-# Return the ideal units of codes 0 to 255
-proc ideal_units {} {
-    set units {}
-    for {set code 0} {$code < 256} {incr code} {
-        lappend units $code
-    }
-    return $units
-}
-
-# Sum the unit charges of the ones in each code
-proc weighted_units {weights} {
-    lmap code [ideal_units] {
-        set sum 0
-        for {set bit 0} {$bit < 8} {incr bit} {
-            if {$code & (1 << $bit)} {
-                incr sum [lindex $weights $bit]
-            }
-        }
-        set sum
-    }
-}
-
-# Add steps, given as code and size in LSB, to the ideal ramp
-proc stepped_units {steps} {
-    lmap code [ideal_units] {
-        set sum $code
-        foreach {at size} $steps {
-            if {$code >= $at} {
-                set sum [expr {$sum + $size}]
-            }
-        }
-        set sum
-    }
-}
-
-# Format record lines, alternating decimal and exponent notation
-proc record_lines {volts} {
-    set lines {}
-    set code 0
-    foreach volt $volts {
-        lappend lines [format [expr {$code % 2 ? "%d %.15e" : "%d %.15g"}] $code $volt]
-        incr code
-    }
-    return $lines
-}
+# Records of known linearity, built by the procedures in tests/cases
+source [file join $root tests cases linearity_records.tcl]
 
 # Write a record into the scratch folder
 proc record {name lines} {
@@ -159,6 +111,36 @@ test linearity-gain-offset {gain and offset errors} -body {
     expect [figures $volts] [list \
         lsb_v [expr {0.995 / 256}] 1e-15 offset_mv 2.5 1e-9 \
         gain_error_pct -0.5 1e-9 gain_error_lsb -1.275 1e-9 dnl_lsb 0 1e-9 inl_lsb 0 1e-9]
+} -result ok
+
+# A parabolic gain curve of 1.0 mV at code 255 (DR7). With x = k/255 the end-point INL is
+# 1 mV (x^3 - x) over the end-point LSB, largest near x = 1/sqrt(3), about 0.385 mV; DNL is the
+# step of the cubic against the end-point LSB, largest at code 255.
+test linearity-gain-curve {parabolic gain curve of 1.0 mV at code 255} -body {
+    set error_v 1e-3
+    set lsb [expr {(255 / 256.0 + $error_v) / 255}]
+    set inl_worst 0
+    set dnl_worst 0
+    for {set k 0} {$k < 256} {incr k} {
+        set x [expr {$k / 255.0}]
+        set inl [expr {$error_v * ($x * $x * $x - $x) / $lsb}]
+        if {abs($inl) > abs($inl_worst) + 1e-12} {
+            set inl_worst $inl
+            set inl_code $k
+        }
+        if {$k > 0} {
+            set x0 [expr {($k - 1) / 255.0}]
+            set dnl [expr {(1 / 256.0 + $error_v * ($x * $x * $x - $x0 * $x0 * $x0)) / $lsb - 1}]
+            if {abs($dnl) > abs($dnl_worst) + 1e-12} {
+                set dnl_worst $dnl
+                set dnl_code $k
+            }
+        }
+    }
+    expect [figures [gain_curve_volts $error_v]] [list \
+        inl_signed $inl_worst 1e-9 inl_code $inl_code 0 inl_lsb [expr {abs($inl_worst)}] 1e-9 \
+        dnl_signed $dnl_worst 1e-9 dnl_code $dnl_code 0 \
+        offset_mv 0 1e-9 gain_error_pct [expr {100 * $error_v / (255 / 256.0)}] 1e-9]
 } -result ok
 
 # With VREFP 1.8 V the ideal LSB is 1.5/256 V. Code 0 sits 1.2 mV below VREFN and the span is

@@ -3,8 +3,10 @@
 The sign-off corners pair slow transistors with high passives, cold temperature and the low supply (ss_cold), and
 fast transistors with the opposite (ff_hot). The crossings break those pairings. The short benches pm, startup,
 settle and seq_gaps were run once at each crossing. The runs simulate the schematic op-amp, bias and switches and
-the synthesised sequencer on the kit's transistor-level cells, with the array as extracted from
-build/gds/jarcap_array.gds. All of them were made on 2026-12-25.
+the sequencer on the kit's transistor-level cells, with the array as extracted from build/gds/jarcap_array.gds.
+pm, startup and settle ran with the synthesised sequencer (build/seq/jarcap_seq.spice, no wire loads), before the
+routed one existed. seq_gaps ran again with the routed sequencer (build/flow/jarcap_seq.spice, each net's wire
+capacitance from the flow), and its figures below are from that run. All of them were made on 2026-12-25.
 
 ## Crossings
 
@@ -24,7 +26,7 @@ are each run at two points of supply and temperature.
 
 ## Running
 
-From the project root, with build/seq/jarcap_seq.spice and build/gds/jarcap_array.gds built, type:
+From the project root, with build/flow/jarcap_seq.spice and build/gds/jarcap_array.gds built, type:
 
 ```
 make crossings EXTRA_OUT=/tmp/extra2
@@ -56,56 +58,57 @@ at code 255 at every corner and crossing.
 | ss_hot | pm | pm_amplify_deg | 94.3 deg | at least 55 deg | met |
 | ss_hot | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
 | ss_hot | startup | iref_ratio_1ms | 1.000 | 0.98 to 1.02 | met |
-| ss_hot | seq_gaps | gap_min_ns | 4.86 ns | at least 2 ns | met |
+| ss_hot | seq_gaps | gap_min_ns | 4.98 ns | at least 2 ns | met |
 | ff_cold | settle | t_settle_ns | 180.3 ns | at most 450 ns | met |
 | ff_cold | settle | s_min_mv | 126.8 mV | at least 50 mV | met |
 | ff_cold | pm | pm_reset_deg | 72.0 deg | at least 55 deg | met |
 | ff_cold | pm | pm_amplify_deg | 93.4 deg | at least 55 deg | met |
 | ff_cold | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
 | ff_cold | startup | iref_ratio_1ms | 1.000 | 0.98 to 1.02 | met |
-| ff_cold | seq_gaps | gap_min_ns | 2.27 ns | at least 2 ns | met |
+| ff_cold | seq_gaps | gap_min_ns | 2.33 ns | at least 2 ns | met |
 | ff_hot_low | settle | t_settle_ns | 169.5 ns | at most 450 ns | met |
 | ff_hot_low | settle | s_min_mv | 138.8 mV | at least 50 mV | met |
 | ff_hot_low | pm | pm_reset_deg | 67.3 deg | at least 55 deg | met |
 | ff_hot_low | pm | pm_amplify_deg | 90.9 deg | at least 55 deg | met |
 | ff_hot_low | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
 | ff_hot_low | startup | iref_ratio_1ms | 1.000 | 0.98 to 1.02 | met |
-| ff_hot_low | seq_gaps | gap_min_ns | 3.56 ns | at least 2 ns | met |
+| ff_hot_low | seq_gaps | gap_min_ns | 3.64 ns | at least 2 ns | met |
 | ss_rc_low | settle | t_settle_ns | 148.4 ns | at most 450 ns | met |
 | ss_rc_low | settle | s_min_mv | 140.4 mV | at least 50 mV | met |
 | ss_rc_low | pm | pm_reset_deg | 67.3 deg | at least 55 deg | met |
 | ss_rc_low | pm | pm_amplify_deg | 91.4 deg | at least 55 deg | met |
 | ss_rc_low | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
 | ss_rc_low | startup | iref_ratio_1ms | 1.000 | 0.98 to 1.02 | met |
-| ss_rc_low | seq_gaps | gap_min_ns | 3.85 ns | at least 2 ns | met |
+| ss_rc_low | seq_gaps | gap_min_ns | 3.94 ns | at least 2 ns | met |
 | ss_rc_low_fast | settle | t_settle_ns | 135.4 ns | at most 450 ns | met |
 | ss_rc_low_fast | settle | s_min_mv | 90.1 mV | at least 50 mV | met |
 | ss_rc_low_fast | pm | pm_reset_deg | 67.2 deg | at least 55 deg | met |
 | ss_rc_low_fast | pm | pm_amplify_deg | 91.3 deg | at least 55 deg | met |
 | ss_rc_low_fast | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
 | ss_rc_low_fast | startup | iref_ratio_1ms | 1.000 | 0.98 to 1.02 | met |
-| ss_rc_low_fast | seq_gaps | gap_min_ns | 3.26 ns | at least 2 ns | met |
+| ss_rc_low_fast | seq_gaps | gap_min_ns | 3.34 ns | at least 2 ns | met |
 | ff_rc_high | settle | t_settle_ns | 240.5 ns | at most 450 ns | met |
 | ff_rc_high | settle | s_min_mv | 140.6 mV | at least 50 mV | met |
 | ff_rc_high | pm | pm_reset_deg | 74.6 deg | at least 55 deg | met |
 | ff_rc_high | pm | pm_amplify_deg | 94.6 deg | at least 55 deg | met |
 | ff_rc_high | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
 | ff_rc_high | startup | iref_ratio_1ms | 1.000 | 0.98 to 1.02 | met |
-| ff_rc_high | seq_gaps | gap_min_ns | 2.84 ns | at least 2 ns | met |
+| ff_rc_high | seq_gaps | gap_min_ns | 2.91 ns | at least 2 ns | met |
 | ff_rc_high_slow | settle | t_settle_ns | 284.8 ns | at most 450 ns | met |
 | ff_rc_high_slow | settle | s_min_mv | 179.8 mV | at least 50 mV | met |
 | ff_rc_high_slow | pm | pm_reset_deg | 73.5 deg | at least 55 deg | met |
 | ff_rc_high_slow | pm | pm_amplify_deg | 94.1 deg | at least 55 deg | met |
 | ff_rc_high_slow | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
 | ff_rc_high_slow | startup | iref_ratio_1ms | 1.000 | 0.98 to 1.02 | met |
-| ff_rc_high_slow | seq_gaps | gap_min_ns | 3.80 ns | at least 2 ns | met |
+| ff_rc_high_slow | seq_gaps | gap_min_ns | 3.88 ns | at least 2 ns | met |
 
 ## Reading the results
 
-The shortest phase gap is 2.27 ns at ff_cold, between the falls of PH1E and PH1, and every other gap there is within
+The shortest phase gap is 2.33 ns at ff_cold, between the falls of PH1E and PH1, and every other gap there is within
 0.08 ns of it. The delay cells are fastest at ff, 1.98 V and -40 C, so this is the gap with the least margin over the
-2 ns row. Note that seq_gaps still simulates the synthesised sequencer without wire loads. The routed netlist must be
-run at ff_cold again once the flow exists.
+2 ns row. With the routed sequencer and its wire loads, the smallest gap at each crossing is 0.06 to 0.12 ns longer
+than with the synthesised netlist (2.27 ns at ff_cold). The routed run was `signoff sim bench/extra/crossings.toml seq_gaps` at the seven crossings, 7 runs in about 4 minutes
+on two cores.
 
 The lowest S in amplify is 90.1 mV at ss_rc_low_fast, close to the 94.0 mV that settle gives at ff_hot with the same
 supply, temperature and passives (doc/mismatch.md). The ramp current comes from a res_high_po from VDD, so it is

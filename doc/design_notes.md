@@ -119,6 +119,21 @@ negative.
 benches released RST_N while CLK was already high, so their first amplify phase never came. The benches hold CLK low
 for the first 250 ns.
 
+## Model
+
+**Parasitic capacitance on S.** The model bench takes C_p from the extracted array alone, as the charge from S to
+the substrate, and leaves out the op-amp's input capacitance of about 0.2 pF. C_p enters only through the op-amp's
+gain term, (C_F + C_arr + C_p)(Vd(VOUT) - Vd(VCM)), and Vd moves by 0.2 mV over the output range at tt, so the
+omission moves OUT by less than 20 uV at code 255.
+
+**Agreement with the transistors.** The agree bench reads 0.22 mV at tt, 0.02 mV at ss_cold and 0.30 mV at ff_hot
+(`signoff sim signoff/jarcap.toml agree`, the tt run before the ss_cold and ff_hot ones, same sources). The
+difference grows about linearly with the code at each corner, with the model above the transistors (0.152 mV at
+code 128 and 0.304 mV at code 255 at ff_hot), so it is a gain term of up to 0.03 % that the model does not carry.
+Its source was not isolated. Vres, from code 0 of the same run, is
+0.47 mV at ss_cold, 0.72 mV at tt and 1.05 mV at ff_hot, and it is the reset switch's channel charge as the block
+deck reads it (0.47, 0.71 and 1.05 mV).
+
 ## Array layout
 
 **Settling at ss_cold with the extracted array.** With the first drawing of the array in place, settle at ss_cold

@@ -3,8 +3,9 @@
 In sign-off, only the code128 and model benches take mismatch samples. The settle, pm and psrr benches were also
 run with 20 seeds of the kit's mismatch sections, each at the corner where its figure is worst. The seeds vary the
 op-amp, bias and switch transistors and the MIM units of the array together. The runs simulate the schematic op-amp,
-bias and switches and the synthesised sequencer on the kit's transistor-level cells, with the array as extracted
-from build/gds/jarcap_array.gds. All of them were made on 2026-12-25.
+bias and switches and the synthesised sequencer (build/seq/jarcap_seq.spice, without wire loads, before the routed
+sequencer existed) on the kit's transistor-level cells, with the array as extracted from
+build/gds/jarcap_array.gds. All of them were made on 2026-12-25.
 
 ## Rows
 
@@ -22,7 +23,7 @@ array are those of sign-off. Each row must hold at every seed.
 
 ## Running
 
-From the project root, with build/seq/jarcap_seq.spice and build/gds/jarcap_array.gds built, type:
+From the project root, with build/flow/jarcap_seq.spice and build/gds/jarcap_array.gds built, type:
 
 ```
 make mismatch EXTRA_OUT=/tmp/extra2

@@ -1,0 +1,151 @@
+# Jarcap datasheet
+
+Jarcap is an 8-bit reference DAC for a buck converter on SKY130. It turns a VID code into the buck's voltage target,
+VOUT = VREFN + code/256 x (VREFP - VREFN), from 0.300 V to 1.296 V in 3.906 mV steps, and refreshes it once per
+clock of 1 MHz. The buck's error amplifier samples OUT at the end of each amplify phase. Jarcap runs from one supply
+of 1.62 to 1.98 V over -40 to 125 C on the kit's 1.8 V devices, and draws about 0.2 mA.
+
+## How it works
+
+Jarcap is an offset-compensated, parasitic-insensitive charge-scaling stage. A binary array of MIM units (bits of
+128 down to 1 unit, and one terminating unit BT held at VREFP) has its top plates on the summing node S, which is
+the op-amp's inverting input. The feedback capacitor C_F is built from 256 of the same units, so it equals the whole
+array. The op-amp's non-inverting input takes VCM through an on-chip 50 kOhm and 1 pF low-pass.
+
+Each clock has two phases. Reset runs while CLK is high and amplify while it is low.
+
+| phase | S to OUT (PH1E) | C_F to VCM (PH1) | C_F to OUT (PH2) | bottom plates |
+|---|---|---|---|---|
+| reset | closed | closed | open | all at VREFP |
+| leaving reset | opens first | opens second | closes third | the ones leave VREFP with PH1 |
+| amplify | open | open | closed | the ones ramp to VREFN from PH2D, at least 2 ns after PH2 |
+| leaving amplify | closes with PH1 | closes 2 ns after PH2 opens | opens first | the ones go back to VREFP with PH1 |
+
+In reset the op-amp sits in unity feedback, so S rests at VCM + Vos, and C_F charges to the offset Vos. In amplify
+C_F's free plate moves to OUT and the bottom plates of the ones move from VREFP to VREFN. The charge on S is kept,
+which gives
+
+    C_F (VOUT - VCM - Vres) = (VREFP - VREFN) x sum_i b_i C_i - (C_F + C_arr + C_p) (Vd(VOUT) - Vd(VCM))
+
+where b_i are the code's bits, C_i the bit capacitors (C_i = 2^i C_u), C_arr the whole array, C_p the parasitic
+capacitance of S to the substrate, Vd(V) the op-amp's input voltage when its output sits at V, and Vres the
+residual offset left by the reset switch's channel charge. With C_F = 256 C_u and an op-amp of infinite gain,
+VOUT = VCM + code/256 x (VREFP - VREFN). The offset Vos cancels because it appears in both phases. C_p sits between
+S and ground, and S returns to the same voltage in both phases, so C_p only scales the op-amp's gain error. Vres is
+the same at every code, so it is an offset and does not touch DNL or INL.
+
+The ones' bottom plates fall along a current-limited ramp of about 60 to 100 ns rather than a step. A 1 V step at
+code 255 would pull S about 0.3 V below ground, where the off reset switch and the junctions on S conduct and take a
+code-dependent charge. The ramp keeps S above 50 mV at every corner.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground and substrate |
+| VREFP | input | 1.3 V reference, through 1 kOhm |
+| VREFN | input | 0.3 V reference, through 1 kOhm |
+| VCM | input | summing-node common mode, 0.3 V, equal to VREFN, through 1 kOhm |
+| CLK | input | 1 MHz, 50 % duty. High: reset. Low: amplify |
+| RST_N | input | low holds the reset phase with code 0, so OUT = VCM |
+| D7..D0 | input | code, captured on the falling edge of CLK |
+| OUT | output | VREFN + code/256 x (VREFP - VREFN), valid at the end of amplify, into a 2 pF load |
+
+Change D on the rising edge of CLK. Over its whole slew range at ss, 1.60 V, -40 C, the code flop's Liberty asks at
+most 3.0 ns of setup and 2.5 ns of hold to the falling edge, and the routed sequencer meets a 5 % derated setup and
+hold at its slow and fast corners with hundreds of ns to spare. After RST_N rises, amplify starts only at a falling
+CLK edge that follows a rising one, so the first amplify phase is always whole.
+
+## Operating conditions
+
+| condition | min | typ | max |
+|---|---|---|---|
+| VDD | 1.62 V | 1.8 V | 1.98 V |
+| temperature | -40 C | 27 C | 125 C |
+| VREFP | | 1.3 V | |
+| VREFN, VCM | | 0.3 V | |
+| source impedance of VREFP, VREFN and VCM | | 1 kOhm | |
+| CLK | | 1 MHz | |
+| load on OUT | | 2 pF | |
+
+The corners that the sign-off runs use are tt (1.8 V, 27 C), ss_cold (ss devices, 1.62 V, -40 C) and ff_hot (ff
+devices, 1.98 V, 125 C). The crossings between them, such as ff devices at 1.62 V and 125 C, are in
+doc/crossings.md.
+
+## Choice of levels
+
+VCM equals VREFN at 0.3 V for three reasons. With one supply there is no mid-rail ground, and the op-amp's PMOS
+input pair keeps its tail current source in saturation down to 1.62 V only while its inputs stay near the bottom
+rail. The NMOS common-source second stage needs about 0.2 V across its driver, so an output that starts at 0.3 V
+keeps it in saturation at code 0. And with VCM = VREFN, the output in reset and at code 0 is the same voltage, so
+the stage needs no level shift and a code change near zero scale moves OUT by one step only.
+
+Full scale is 0.300 + 255/256 x 1.0 = 1.296 V, which stays 0.32 V below the lowest supply of 1.62 V. The second
+stage's PMOS load needs about 0.15 V to stay in saturation, and the op-amp's gain, which sets the model's
+Vd(VOUT) curve, holds only while that load has some margin above it. At tt, Vd moves by 0.20 mV from OUT = 0.30 V
+to 1.30 V, which the model turns into a gain error of about 0.4 mV at code 255.
+
+## Performance
+
+The figures come from the CI run (`make test`, which runs `signoff run signoff/jarcap.toml` and
+`signoff run signoff/jarcap_array.toml`) of RESULTS_DATE in a fresh clone. The source column says where each comes
+from: "extracted" is the whole DAC on transistors with the extracted array, the schematic op-amp, bias and switches
+(with junction areas and estimated wire loads) and the routed sequencer on the kit's transistor-level cells with its
+wire loads from the flow. "model" is the real-number model, with its parameters taken in the same run from the
+extracted array and the schematic op-amp. Mismatch rows give the range over 20 fixed seeds.
+
+RESULTS_TABLE
+
+## Curves
+
+Every curve is drawn by a committed script from the output of a run, and `make plots` makes those runs at tt and
+redraws them (about 2 minutes on two cores).
+
+![DNL and INL](jarcap_linearity.png)
+
+DNL and INL against code from the model at the worst of the 20 seeds at tt (seed sample 4, DNL -0.130 LSB at code
+128, INL -0.078 LSB at code 168), drawn by doc/plots/linearity.tcl. The largest step error sits at the MSB carry.
+
+![Full-scale settling](jarcap_settle.png)
+
+OUT for a step from code 0 to code 255, from the falling CLK edge, with the 0.5 LSB band around the value after
+3 us, on transistors with the extracted array at tt (189.9 ns), drawn by doc/plots/settle.tcl.
+
+![Loop gain](jarcap_loop.png)
+
+Loop gain and phase in reset and in amplify at OUT = 0.30 V and 1.30 V, from the pm bench at tt, drawn by
+doc/plots/loop.tcl. A Tian probe breaks each loop between the op-amp and OUT, with the core's own switches,
+array and load around it.
+
+![PSRR](jarcap_psrr.png)
+
+PSRR from VDD to OUT with the switches held in amplify at codes 0, 128 and 255, from the psrr bench at tt, drawn by
+doc/plots/psrr.tcl.
+
+![Drawn array](jarcap_array.png)
+
+The drawn array and C_F (12,466 um2), drawn by doc/render_array.py from the GDS that `make layout` writes.
+
+## Noise
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figures below are an
+estimate from .noise with the DAC held in each phase. They come from `make noise` (bench/extra/noise.toml), with the
+extracted array and the schematic op-amp, bias and switches. That run first checks that the kit's res_high_po makes
+thermal noise: at both sizes used here its noise density is 4kTR within 0.1 % at tt, ss_cold and ff_hot.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OUT noise held in amplify at code 128, 1 kHz to 100 MHz | 283 uV | 248 uV | 332 uV |
+| same, above 100 MHz | 85 uV | 74 uV | 109 uV |
+| noise on S in reset, sampled when PH1E opens | 197 uV | 166 uV | 232 uV |
+| sampled noise at OUT, times the noise gain of 2.05 | 403 uV | 338 uV | 480 uV |
+| total at OUT, rms sum of the two phases | 0.126 LSB | 0.107 LSB | 0.149 LSB |
+
+The kT/C noise of C_F alone would be about 40 uV. The reset figure is larger because the op-amp's own noise, over
+its 13 MHz unity-gain bandwidth, is sampled with it. A load that samples OUT through its own bandwidth sees less of
+the amplify share.
+
+## Open items
+
+The items not met or not built are listed in signoff/pending, which CI prints. OPEN_ITEMS
