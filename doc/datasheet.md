@@ -53,8 +53,9 @@ code-dependent charge. The ramp keeps S above 50 mV at every corner.
 | OUT | output | VREFN + code/256 x (VREFP - VREFN), valid at the end of amplify, into a 2 pF load |
 
 Change D on the rising edge of CLK. Over its whole slew range at ss, 1.60 V, -40 C, the code flop's Liberty asks at
-most 3.0 ns of setup and 2.5 ns of hold to the falling edge, and the routed sequencer meets a 5 % derated setup and
-hold at its slow and fast corners with hundreds of ns to spare. After RST_N rises, amplify starts only at a falling
+most 3.0 ns of setup and 2.5 ns of hold to the falling edge. The routed sequencer is timed with D settling within
+200 ns of the rising edge, at the flow's slow and fast corners with a 5 % derate, and its slacks are in the
+performance table. After RST_N rises, amplify starts only at a falling
 CLK edge that follows a rising one, so the first amplify phase is always whole.
 
 ## Operating conditions
