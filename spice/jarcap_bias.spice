@@ -13,7 +13,7 @@ XNm2_1 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 p
 XNm2_2 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNm2_3 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNm2_4 N2S VN NR VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XR NR VSS VSS sky130_fd_pr__res_high_po w=1 l=14  ; about 4.5 kOhm, sets 10 uA at tt
+XR NR VSS VSS sky130_fd_pr__res_generic_nd w=1 l=42  ; about 4.9 kOhm, sets 10 uA at tt; n-diffusion rises with temperature (tc1 1.4e-3/K), against the PTAT rise of the current
 
 * NMOS cascodes
 * Cascode Nm2 and the output sink, because their drains follow VDD through the PMOS diodes. Nm1 gets the same

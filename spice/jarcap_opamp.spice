@@ -8,7 +8,7 @@ XCf INPF VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; about 1 pF
 
 * Bias diode and load mirror
 XPd IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; unit PMOS, Vdsat near 0.12 V at 10 uA
-* Twelve load units give 120 uA with Vdsat under 0.15 V
+* Ten load units give 100 uA with Vdsat under 0.15 V; ten rather than twelve keep the op-amp within 200 uA at ff_hot
 XPl1 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPl2 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPl3 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -19,8 +19,6 @@ XPl7 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 p
 XPl8 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPl9 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPl10 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPl11 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPl12 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Tail
 * Stack two L = 1 devices for each tail unit rather than one longer device. The stack keeps the diode's L, so the

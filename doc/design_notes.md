@@ -49,12 +49,25 @@ ramp at tt and ff, so its start-up time was set by leakage and not by the branch
 holds the off state. With the shunt, ss_cold then stuck at 0.15 uA on the 1 ms ramp until the start-up sink Nsk was
 cut from W = 10 um to 1 um.
 
-**Current at ff_hot.** The reference current rises from 10.2 uA at tt to 15.7 uA at ff_hot, because the beta
-multiplier's res_high_po is low there. The bias block itself stays within its targets (24.8 uA at tt, 37.2 uA at
-ff_hot, against 40 and 60 uA), but the op-amp follows the reference and draws 266 uA at ff_hot against its 200 uA
-first-cut target (172 uA at tt). Both are from `make blocks` (bench/blocks/block_current.spice). The supply row is
-judged at tt only, where the whole DAC draws 198 uA, so the op-amp's figure at ff_hot stays listed in
-signoff/pending.
+**Current at ff_hot.** The reference current rose from 10.2 uA at tt to 15.7 uA at ff_hot (7.0 uA at ss_cold),
+and the op-amp, which mirrors it, drew 266 uA at ff_hot against its 200 uA target (172 uA at tt). The beta
+multiplier's current rises with temperature (thermal voltage up and mobility down), and its res_high_po falls 9 %
+at ff_hot, where the passives are low and it is hot. Each step below was run with `signoff sim
+bench/extra/blocks.toml block_current` at each corner (schematic bias and op-amp).
+
+- Resistor that rises with temperature: the beta multiplier's res_high_po (w = 1, l = 14) became an n-diffusion
+  resistor, res_generic_nd (w = 1, l = 42), which reads 1.65 kOhm for l = 14 at tt, 1.58 kOhm at ss_cold and
+  1.78 kOhm at ff_hot where the res_high_po reads 4.93, 5.40 and 4.50 kOhm (a one-point `op` of each kit resistor).
+  The reference then reads 10.2, 8.4 and 12.5 uA at tt, ss_cold and ff_hot, and the op-amp 171, 141 and 212 uA:
+  better, still above 200 uA at ff_hot.
+- Second-stage current: the op-amp's second stage dropped from twelve load units (120 uA) to ten (100 uA). The
+  op-amp then draws 151 uA at tt and 187 uA at ff_hot, within its target, and the bias 24.6 and 29.9 uA. Single
+  runs of the whole DAC at tt (`signoff sim signoff/jarcap.toml BENCH --corner tt`, schematic with the extracted
+  array and the routed sequencer) read a supply current of 177 uA (was 198 uA), a reset-loop unity-gain frequency of
+  12.7 MHz (was 14.6 MHz), pm_reset 68.8 deg and settling in 187 ns. pm_reset falls to 63.8 deg at ff_hot (was 69.2
+  deg), because the second stage's pole moved down with its current; settling at ss_cold reads 291 ns, and the
+  start-up ratios stay 1.000 at all three corners. The planted start-up fault still leaves the reference off at
+  ss_cold and ff_hot.
 
 **Initial conditions in the start-up deck.** `.ic` applies to every transient of a deck, so the forced-on values are
 parameters that the ramp runs set to 0 V. Vectors do not carry across `tran` plots, so the deck keeps its currents
