@@ -44,7 +44,7 @@ their figures are in the README and doc/datasheet.md.
        513 ns.
      - serious
      - Amplify is held for 3 us at code 255 and t_settle_ns is measured against OUT at 3 us.
-     - settle bench; design note with the op-amp bias cut once, which moves the figure past 450 ns.
+     - settle bench; design note with the Miller capacitor raised 3.6 times once, which moves the figure past 450 ns.
    * - DR5
      - A start-up ratio whose denominator came from an operating point passed with the bias off (2 pA over 2 pA).
      - serious

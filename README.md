@@ -30,37 +30,53 @@ parasitic error.
 
 ## Results
 
-Every figure below comes from the extracted array with the schematic op-amp, bias and switches (transistor-level
-blocks with estimated wire loads) and the synthesised sequencer on the kit's transistor-level cells, in the run
-`signoff run signoff/jarcap.toml` that CI makes. The run of 2026-12-25 in a fresh clone gave these figures, and it
-leaves its tables in build/signoff/jarcap/spec/table.md. signoff's own table marks these rows "on the schematic"
-because the op-amp, bias and switches are not drawn.
+The figures below come from the run `make test` that CI makes (`signoff run` on signoff/jarcap.toml and
+signoff/jarcap_array.toml), made on 2026-12-25 in a fresh clone; both configurations ended in SIGNOFF PASS and the
+four planted faults were caught. "extracted" is the whole DAC on transistors with the extracted array, the
+schematic op-amp, bias and switches (transistor-level blocks with estimated wire loads) and the routed sequencer on
+the kit's transistor-level cells with its wire loads from the flow. signoff's own table marks these rows "on the
+schematic" because the op-amp, bias and switches are not drawn. "model" is the real-number model with its
+parameters taken in the same run from the extracted array and the schematic op-amp. The run leaves its tables in
+build/signoff/jarcap/spec/table.md and build/signoff/jarcap_array/spec/table.md.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| function error, codes 0 1 64 127 128 192 254 255 | at most 1 LSB | 0.20 LSB | 0.14 LSB | 0.29 LSB | function, extracted array |
-| error at code 255 | printed | 0.26 mV | 0.30 mV | 0.31 mV | function, extracted array |
-| code-128 error after auto-zero, 20 seeds | within 3.9 mV | 0.18 to 0.60 mV | 0.16 to 0.57 mV | 0.31 to 0.73 mV | code128, extracted array |
-| op-amp offset before auto-zero, 20 seeds | printed | -5.3 to 2.5 mV | -4.9 to 2.9 mV | -6.5 to 1.2 mV | code128, extracted array |
-| full-scale settling to 0.5 LSB, from the falling CLK edge | at most 450 ns | 190 ns | 294 ns | 135 ns | settle, extracted array |
-| lowest S in amplify, code 255 | printed | 140 mV | 191 mV | 94 mV | settle, extracted array |
-| phase margin, reset | at least 55 deg | 71.4 deg | 72.0 deg | 69.2 deg | pm, extracted array |
-| phase margin, amplify (OUT 0.30 and 1.30 V) | at least 55 deg | 93.2 deg | 94.5 deg | 91.5 deg | pm, extracted array |
-| bias start-up, 1 us and 1 ms ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup, bias and op-amp |
-| PSRR at 10 kHz, lowest of codes 0 128 255 | at least 50 dB | 64.4 dB | 61.6 dB | 63.3 dB | psrr, extracted array |
-| PSRR at 1 MHz, lowest of codes 0 128 255 | at least 15 dB (stretch 25) | 50.6 dB | 46.9 dB | 52.6 dB | psrr, extracted array |
-| supply current, clocked | at most 350 uA | 198 uA | tt only | tt only | supply, extracted array |
-| OUT change at the end of amplify, 50 mVpp 1 MHz ripple | printed | 1.27 mV | 1.79 mV | 0.87 mV | ripple, extracted array |
-| peak OUT change once settled, same ripple | printed | 2.38 mV | 2.96 mV | 1.94 mV | ripple, extracted array |
-| smallest phase gap | at least 2 ns | 3.3 ns | 5.5 ns | 2.5 ns | seq_gaps, synthesised sequencer |
+| function error, codes 0 1 64 127 128 192 254 255 | at most 1 LSB | 0.20 LSB | 0.14 LSB | 0.29 LSB | function, extracted |
+| error at code 255 | printed | 0.28 mV | 0.26 mV | 0.41 mV | function, extracted |
+| code-128 error after auto-zero, 20 seeds | within 3.9 mV | 0.14 to 0.55 mV | 0.06 to 0.48 mV | 0.33 to 0.75 mV | code128, extracted |
+| op-amp offset before auto-zero, 20 seeds | printed | -5.6 to 2.7 mV | -5.1 to 3.3 mV | -6.8 to 1.4 mV | code128, extracted |
+| DNL, worst of 20 seeds | at most 0.5 LSB | 0.097 LSB | 0.088 LSB | 0.109 LSB | model |
+| INL, worst of 20 seeds | at most 1 LSB (stretch 0.5) | 0.065 LSB | 0.056 LSB | 0.076 LSB | model |
+| DNL without mismatch | at most 0.5 LSB | 0.055 LSB | - | - | model |
+| model against transistors, codes 0 1 2 4 8 15 16 31 32 63 64 127 128 191 192 255 | within 1 mV | 0.22 mV | 0.02 mV | 0.30 mV | agree, model and extracted |
+| full-scale settling to 0.5 LSB, from the falling CLK edge | at most 450 ns | 187 ns | 291 ns | 191 ns | settle, extracted |
+| lowest S in amplify, code 255 | printed | 139 mV | 192 mV | 93 mV | settle, extracted |
+| phase margin, reset | at least 55 deg | 68.8 deg | 72.5 deg | 63.8 deg | pm, extracted |
+| phase margin, amplify (OUT 0.30 and 1.30 V) | at least 55 deg | 91.7 deg | 95.6 deg | 87.3 deg | pm, extracted |
+| bias start-up, 1 us and 1 ms ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup, schematic bias and op-amp |
+| PSRR at 10 kHz, lowest of codes 0 128 255 | at least 50 dB | 64.3 dB | 59.7 dB | 63.8 dB | psrr, extracted |
+| PSRR at 1 MHz, lowest of codes 0 128 255 | at least 15 dB (stretch 25) | 50.9 dB | 47.6 dB | 51.9 dB | psrr, extracted |
+| supply current, clocked | at most 350 uA | 177 uA | - | - | supply, extracted |
+| OUT change at the end of amplify, 50 mVpp 1 MHz ripple | printed | 1.23 mV | 1.70 mV | 0.99 mV | ripple, extracted |
+| peak OUT change once settled, same ripple | printed | 2.17 mV | 2.61 mV | 1.92 mV | ripple, extracted |
+| smallest phase gap | at least 2 ns | 3.34 ns | 5.63 ns | 2.57 ns | seq_gaps, extracted |
+| sequencer bench failures | 0 | 0 | - | - | logic, RTL around the model in Icarus |
+| unknown outputs after reset | 0 | 0 | - | - | logic, RTL in Icarus |
+| routing and antenna violations | 0 | 0 | - | - | flow, routed sequencer |
+| setup and hold slack, the flow's slow corner, 5 % derate | at least 0 ns | 299.43 and 0.31 ns | - | - | flow, routed sequencer |
+| setup and hold slack, the flow's fast corner, 5 % derate | at least 0 ns | 299.90 and 0.19 ns | - | - | flow, routed sequencer |
+| array DNL from charge ratios, 20 seeds | at most 0.5 LSB | 0.13 LSB | 0.12 LSB | 0.14 LSB | array, extracted array alone |
+| C_F against the bits and BT, minus one, 20 seeds | within 0.1 % | -0.069 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted array alone |
+
+A dash marks a row that runs once. Supply current and DNL without mismatch are rows at tt only. The logic bench and
+the reset test run in Icarus, where no transistor corner bears on them, and the flow routes once and times its own
+slow and fast corners, whose figures are in the tt column.
 
 The ripple bench puts VDD edges 20 ns before each phase ends in one run and 200 ns into each phase in another, and
 compares OUT 3 ns before CLK rises with a clean run in the same session. The crossing corners and wider mismatch
-runs, which CI does not make, are recorded in doc/crossings.md and doc/mismatch.md, and they met every limit.
-
-DNL, INL and the agreement of the model with the transistors need the real-number model, which is not built yet.
-The same holds for the logic bench and the OpenROAD flow of the sequencer. These rows, and every other open item,
-are listed in signoff/pending, which CI prints.
+runs, which CI does not make, are recorded in doc/crossings.md and doc/mismatch.md, and they met every limit. The
+datasheet, doc/datasheet.md, has the curves and the noise estimate. signoff/pending, which CI prints, lists no open
+item.
 
 ## Drawn array
 

@@ -3,7 +3,7 @@
 Jarcap is an 8-bit reference DAC for a buck converter on SKY130. It turns a VID code into the buck's voltage target,
 VOUT = VREFN + code/256 x (VREFP - VREFN), from 0.300 V to 1.296 V in 3.906 mV steps, and refreshes it once per
 clock of 1 MHz. The buck's error amplifier samples OUT at the end of each amplify phase. Jarcap runs from one supply
-of 1.62 to 1.98 V over -40 to 125 C on the kit's 1.8 V devices, and draws about 0.2 mA.
+of 1.62 to 1.98 V over -40 to 125 C on the kit's 1.8 V devices, and draws about 0.18 mA at 1.8 V and 27 C.
 
 ## How it works
 
@@ -84,34 +84,73 @@ the stage needs no level shift and a code change near zero scale moves OUT by on
 
 Full scale is 0.300 + 255/256 x 1.0 = 1.296 V, which stays 0.32 V below the lowest supply of 1.62 V. The second
 stage's PMOS load needs about 0.15 V to stay in saturation, and the op-amp's gain, which sets the model's
-Vd(VOUT) curve, holds only while that load has some margin above it. At tt, Vd moves by 0.20 mV from OUT = 0.30 V
+Vd(VOUT) curve, holds only while that load has some margin above it. At tt, Vd moves by 0.19 mV from OUT = 0.30 V
 to 1.30 V, which the model turns into a gain error of about 0.4 mV at code 255.
 
 ## Performance
 
 The figures come from the CI run (`make test`, which runs `signoff run signoff/jarcap.toml` and
-`signoff run signoff/jarcap_array.toml`) of RESULTS_DATE in a fresh clone. The source column says where each comes
+`signoff run signoff/jarcap_array.toml`) of 2026-12-25 in a fresh clone. The source column says where each comes
 from: "extracted" is the whole DAC on transistors with the extracted array, the schematic op-amp, bias and switches
 (with junction areas and estimated wire loads) and the routed sequencer on the kit's transistor-level cells with its
 wire loads from the flow. "model" is the real-number model, with its parameters taken in the same run from the
 extracted array and the schematic op-amp. Mismatch rows give the range over 20 fixed seeds.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| function error, codes 0 1 64 127 128 192 254 255 | at most 1 LSB | 0.20 LSB | 0.14 LSB | 0.29 LSB | function, extracted |
+| error at code 255 | printed | 0.28 mV | 0.26 mV | 0.41 mV | function, extracted |
+| code-128 error after auto-zero, 20 seeds | within 3.9 mV | 0.14 to 0.55 mV | 0.06 to 0.48 mV | 0.33 to 0.75 mV | code128, extracted |
+| op-amp offset before auto-zero, 20 seeds | printed | -5.6 to 2.7 mV | -5.1 to 3.3 mV | -6.8 to 1.4 mV | code128, extracted |
+| DNL, worst of 20 seeds | at most 0.5 LSB | 0.097 LSB | 0.088 LSB | 0.109 LSB | model |
+| INL, worst of 20 seeds | at most 1 LSB (stretch 0.5) | 0.065 LSB | 0.056 LSB | 0.076 LSB | model |
+| DNL without mismatch | at most 0.5 LSB | 0.055 LSB | - | - | model |
+| model against transistors, codes 0 1 2 4 8 15 16 31 32 63 64 127 128 191 192 255 | within 1 mV | 0.22 mV | 0.02 mV | 0.30 mV | agree, model and extracted |
+| full-scale settling to 0.5 LSB, from the falling CLK edge | at most 450 ns | 187 ns | 291 ns | 191 ns | settle, extracted |
+| lowest S in amplify, code 255 | printed | 139 mV | 192 mV | 93 mV | settle, extracted |
+| phase margin, reset | at least 55 deg | 68.8 deg | 72.5 deg | 63.8 deg | pm, extracted |
+| phase margin, amplify (OUT 0.30 and 1.30 V) | at least 55 deg | 91.7 deg | 95.6 deg | 87.3 deg | pm, extracted |
+| bias start-up, 1 us and 1 ms ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup, schematic bias and op-amp |
+| PSRR at 10 kHz, lowest of codes 0 128 255 | at least 50 dB | 64.3 dB | 59.7 dB | 63.8 dB | psrr, extracted |
+| PSRR at 1 MHz, lowest of codes 0 128 255 | at least 15 dB (stretch 25) | 50.9 dB | 47.6 dB | 51.9 dB | psrr, extracted |
+| supply current, clocked | at most 350 uA | 177 uA | - | - | supply, extracted |
+| OUT change at the end of amplify, 50 mVpp 1 MHz ripple | printed | 1.23 mV | 1.70 mV | 0.99 mV | ripple, extracted |
+| peak OUT change once settled, same ripple | printed | 2.17 mV | 2.61 mV | 1.92 mV | ripple, extracted |
+| smallest phase gap | at least 2 ns | 3.34 ns | 5.63 ns | 2.57 ns | seq_gaps, extracted |
+| sequencer bench failures | 0 | 0 | - | - | logic, RTL around the model in Icarus |
+| unknown outputs after reset | 0 | 0 | - | - | logic, RTL in Icarus |
+| routing and antenna violations | 0 | 0 | - | - | flow, routed sequencer |
+| setup and hold slack, the flow's slow corner, 5 % derate | at least 0 ns | 299.43 and 0.31 ns | - | - | flow, routed sequencer |
+| setup and hold slack, the flow's fast corner, 5 % derate | at least 0 ns | 299.90 and 0.19 ns | - | - | flow, routed sequencer |
+| array DNL from charge ratios, 20 seeds | at most 0.5 LSB | 0.13 LSB | 0.12 LSB | 0.14 LSB | array, extracted array alone |
+| C_F against the bits and BT, minus one, 20 seeds | within 0.1 % | -0.069 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted array alone |
+
+A dash marks a row that runs once. Supply current and DNL without mismatch are rows at tt only. The logic bench and
+the reset test run in Icarus, where no transistor corner bears on them, and the flow routes once and times its own
+slow and fast corners, whose figures are in the tt column.
+
+The model rows take their parameters in the same run from the extracted array and the schematic op-amp at each
+corner and seed. The model's end-point gain error is -0.022 % and its offset error -0.001 mV at tt without
+mismatch. The flow rows come from the kit's stock OpenROAD flow, which times its own slow and fast corners; the
+flow cannot time the phase gaps, which sit on combinational loops, so the seq_gaps bench simulates them on the
+routed netlist. The ripple bench puts VDD edges 20 ns before each phase ends in one run and 200 ns into each phase in
+another, and compares OUT 3 ns before CLK rises with a clean run in the same session. The corners of the crossings
+and the wider mismatch runs, which CI does not make, are in doc/crossings.md and doc/mismatch.md.
 
 ## Curves
 
 Every curve is drawn by a committed script from the output of a run, and `make plots` makes those runs at tt and
-redraws them (about 2 minutes on two cores).
+redraws them (about 4 minutes on two cores). The curves below are from the `make plots` run of 2026-12-25.
 
 ![DNL and INL](jarcap_linearity.png)
 
-DNL and INL against code from the model at the worst of the 20 seeds at tt (seed sample 4, DNL -0.130 LSB at code
-128, INL -0.078 LSB at code 168), drawn by doc/plots/linearity.tcl. The largest step error sits at the MSB carry.
+DNL and INL against code from the model at the worst of the 20 seeds at tt (seed sample 10, DNL -0.097 LSB at code
+128, INL -0.064 LSB at code 168), drawn by doc/plots/linearity.tcl. The largest step error sits at the MSB carry.
 
 ![Full-scale settling](jarcap_settle.png)
 
 OUT for a step from code 0 to code 255, from the falling CLK edge, with the 0.5 LSB band around the value after
-3 us, on transistors with the extracted array at tt (189.9 ns), drawn by doc/plots/settle.tcl.
+3 us, on transistors with the extracted array at tt (187.4 ns), drawn by doc/plots/settle.tcl.
 
 ![Loop gain](jarcap_loop.png)
 
@@ -131,22 +170,31 @@ The drawn array and C_F (12,466 um2), drawn by doc/render_array.py from the GDS 
 ## Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figures below are an
-estimate from .noise with the DAC held in each phase. They come from `make noise` (bench/extra/noise.toml), with the
-extracted array and the schematic op-amp, bias and switches. That run first checks that the kit's res_high_po makes
-thermal noise: at both sizes used here its noise density is 4kTR within 0.1 % at tt, ss_cold and ff_hot.
+estimate from .noise with the DAC held in each phase. They come from a `make noise` run of 2026-12-25
+(bench/extra/noise.toml), with the extracted array and the schematic op-amp, bias and switches. That run first
+checks that the kit's res_high_po makes thermal noise: at both sizes used here its noise density is 4kTR within
+0.1 % at tt, ss_cold and ff_hot.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| OUT noise held in amplify at code 128, 1 kHz to 100 MHz | 283 uV | 248 uV | 332 uV |
-| same, above 100 MHz | 85 uV | 74 uV | 109 uV |
-| noise on S in reset, sampled when PH1E opens | 197 uV | 166 uV | 232 uV |
-| sampled noise at OUT, times the noise gain of 2.05 | 403 uV | 338 uV | 480 uV |
-| total at OUT, rms sum of the two phases | 0.126 LSB | 0.107 LSB | 0.149 LSB |
+| OUT noise held in amplify at code 128, 1 kHz to 100 MHz | 281 uV | 252 uV | 327 uV |
+| same, above 100 MHz | 76 uV | 76 uV | 84 uV |
+| noise on S in reset, sampled when PH1E opens | 194 uV | 167 uV | 228 uV |
+| sampled noise at OUT, times the noise gain of 2.05 | 397 uV | 340 uV | 471 uV |
+| total at OUT, rms sum of the two phases | 0.124 LSB | 0.108 LSB | 0.147 LSB |
 
 The kT/C noise of C_F alone would be about 40 uV. The reset figure is larger because the op-amp's own noise, over
-its 13 MHz unity-gain bandwidth, is sampled with it. A load that samples OUT through its own bandwidth sees less of
-the amplify share.
+its 13 MHz unity-gain bandwidth at tt, is sampled with it. A load that samples OUT through its own bandwidth sees
+less of the amplify share.
 
 ## Open items
 
-The items not met or not built are listed in signoff/pending, which CI prints. OPEN_ITEMS
+The items not met or not built are listed in signoff/pending, which CI prints. At the run above the list is
+empty, and both configurations end in SIGNOFF PASS. What the runs leave out:
+
+- The op-amp, bias and switches are schematics with junction areas and estimated wire loads; only the array is
+  drawn and extracted. signoff marks their rows "on the schematic" for that reason.
+- The sign-off corners are tt, ss_cold and ff_hot. The crossings were run once outside CI with the short benches
+  (doc/crossings.md), and settle, pm and psrr took 20 seeds only outside CI (doc/mismatch.md). At the worst of those
+  seeds, settling at ss_cold leaves 83 ns to its 450 ns row, less than the 100 ns margin of the plan's budget.
+- Noise is an estimate from .noise, not a periodic noise analysis.

@@ -67,7 +67,9 @@ bench/extra/blocks.toml block_current` at each corner (schematic bias and op-amp
   12.7 MHz (was 14.6 MHz), pm_reset 68.8 deg and settling in 187 ns. pm_reset falls to 63.8 deg at ff_hot (was 69.2
   deg), because the second stage's pole moved down with its current; settling at ss_cold reads 291 ns, and the
   start-up ratios stay 1.000 at all three corners. The planted start-up fault still leaves the reference off at
-  ss_cold and ff_hot.
+  ss_cold and ff_hot. The 20-seed runs of `make mismatch` (doc/mismatch.md) then read settling of up to 366.8 ns at
+  ss_cold (336.4 ns before), within the 450 ns row but 83 ns from it, less than the 100 ns margin that the plan's
+  settling budget keeps without mismatch; and pm_reset down to 62.8 deg at ff_hot (67.8 deg before).
 
 **Initial conditions in the start-up deck.** `.ic` applies to every transient of a deck, so the forced-on values are
 parameters that the ramp runs set to 0 V. Vectors do not carry across `tran` plots, so the deck keeps its currents
