@@ -28,9 +28,13 @@ if {[catch {
     for {set code 0} {$code < 256} {incr code} {
         lappend codes $code
     }
-    chart::write_png $png plot::svg -layout panels -title "DNL and INL, $label" -xlabel "Code" \
-        -x [lrange $codes 1 end] -y $dnl -ylabel "DNL (LSB)" -guides {-0.5 0.5} \
-        -x2 $codes -y2 $inl -y2label "INL (LSB)" -guides2 {-1 1}
+    set blue [lindex $chart::palette 0]
+    set red [lindex $chart::palette 1]
+    chart::write_png $png chart::draw -title "DNL and INL, $label" -xlabel "Code" -panels [list \
+        [dict create ylabel "DNL (LSB)" guides [list -0.5 $blue 0.5 $blue] \
+            series [list [dict create label DNL x [lrange $codes 1 end] y $dnl colour $blue]]] \
+        [dict create ylabel "INL (LSB)" guides [list -1 $red 1 $red] \
+            series [list [dict create label INL x $codes y $inl colour $red]]]]
 } message]} {
     puts stderr "linearity.tcl: $message"
     exit 1
