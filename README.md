@@ -66,7 +66,7 @@ build/signoff/jarcap/spec/table.md and build/signoff/jarcap_array/spec/table.md.
 | setup and hold slack, the flow's slow corner, 5 % derate | at least 0 ns | 299.43 and 0.31 ns | - | - | flow, routed sequencer |
 | setup and hold slack, the flow's fast corner, 5 % derate | at least 0 ns | 299.90 and 0.19 ns | - | - | flow, routed sequencer |
 | array DNL from charge ratios, 20 seeds | at most 0.5 LSB | 0.13 LSB | 0.12 LSB | 0.14 LSB | array, extracted array alone |
-| C_F against the bits and BT, minus one, 20 seeds | within 0.1 % | -0.069 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted array alone |
+| C_F against the bits and BT, minus one, 20 seeds | within 0.1 % | -0.068 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted array alone |
 
 A dash marks a row that runs once. Supply current and DNL without mismatch are rows at tt only. The logic bench and
 the reset test run in Icarus, where no transistor corner bears on them, and the flow routes once and times its own

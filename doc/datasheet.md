@@ -34,9 +34,11 @@ VOUT = VCM + code/256 x (VREFP - VREFN). The offset Vos cancels because it appea
 S and ground, and S returns to the same voltage in both phases, so C_p only scales the op-amp's gain error. Vres is
 the same at every code, so it is an offset and does not touch DNL or INL.
 
-The ones' bottom plates fall along a current-limited ramp of about 60 to 100 ns rather than a step. A 1 V step at
-code 255 would pull S about 0.3 V below ground, where the off reset switch and the junctions on S conduct and take a
-code-dependent charge. The ramp keeps S above 50 mV at every corner.
+The ones' bottom plates fall along a current-limited ramp rather than a step (doc/design_notes.md, Switches). A 1 V
+step at code 255 would pull S about 0.3 V below ground, where the off reset switch and the junctions on S conduct
+and take a code-dependent charge. The ramp keeps S above 50 mV: in the settle bench of the CI run of 2026-12-25
+(extracted array, code 255) S stays above 93 mV at every corner, and above 89.6 mV at the crossings
+(doc/crossings.md).
 
 ## Pins
 
@@ -83,9 +85,10 @@ keeps it in saturation at code 0. And with VCM = VREFN, the output in reset and 
 the stage needs no level shift and a code change near zero scale moves OUT by one step only.
 
 Full scale is 0.300 + 255/256 x 1.0 = 1.296 V, which stays 0.32 V below the lowest supply of 1.62 V. The second
-stage's PMOS load needs about 0.15 V to stay in saturation, and the op-amp's gain, which sets the model's
-Vd(VOUT) curve, holds only while that load has some margin above it. At tt, Vd moves by 0.19 mV from OUT = 0.30 V
-to 1.30 V, which the model turns into a gain error of about 0.4 mV at code 255.
+stage's PMOS load needs about 0.15 V to stay in saturation, and the op-amp's gain, which sets the model's Vd(VOUT)
+curve, holds only while that load has some margin above it. In the model bench of the CI run of 2026-12-25 at tt
+without mismatch (schematic op-amp), Vd moves by 0.19 mV from OUT = 0.30 V to 1.30 V; the charge equation multiplies
+it by (C_F + C_arr + C_p)/C_F, about 2.04, which gives a gain error of about 0.4 mV at code 255.
 
 ## Performance
 
@@ -123,7 +126,7 @@ extracted array and the schematic op-amp. Mismatch rows give the range over 20 f
 | setup and hold slack, the flow's slow corner, 5 % derate | at least 0 ns | 299.43 and 0.31 ns | - | - | flow, routed sequencer |
 | setup and hold slack, the flow's fast corner, 5 % derate | at least 0 ns | 299.90 and 0.19 ns | - | - | flow, routed sequencer |
 | array DNL from charge ratios, 20 seeds | at most 0.5 LSB | 0.13 LSB | 0.12 LSB | 0.14 LSB | array, extracted array alone |
-| C_F against the bits and BT, minus one, 20 seeds | within 0.1 % | -0.069 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted array alone |
+| C_F against the bits and BT, minus one, 20 seeds | within 0.1 % | -0.068 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted array alone |
 
 A dash marks a row that runs once. Supply current and DNL without mismatch are rows at tt only. The logic bench and
 the reset test run in Icarus, where no transistor corner bears on them, and the flow routes once and times its own
@@ -165,7 +168,8 @@ doc/plots/psrr.tcl.
 
 ![Drawn array](jarcap_array.png)
 
-The drawn array and C_F (12,466 um2), drawn by doc/render_array.py from the GDS that `make layout` writes.
+The drawn array and C_F (12,466 um2, the area that the CI run of 2026-12-25 reports for jarcap_array), drawn by
+doc/render_array.py from the GDS that `make layout` writes.
 
 ## Noise
 
@@ -184,8 +188,8 @@ checks that the kit's res_high_po makes thermal noise: at both sizes used here i
 | total at OUT, rms sum of the two phases | 0.124 LSB | 0.108 LSB | 0.147 LSB |
 
 The kT/C noise of C_F alone would be about 40 uV. The reset figure is larger because the op-amp's own noise, over
-its 13 MHz unity-gain bandwidth at tt, is sampled with it. A load that samples OUT through its own bandwidth sees
-less of the amplify share.
+its unity-gain bandwidth (12.7 MHz at tt in the reset loop, pm bench of the CI run), is sampled with it. A load that
+samples OUT through its own bandwidth sees less of the amplify share.
 
 ## Open items
 

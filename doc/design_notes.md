@@ -134,6 +134,11 @@ negative.
 benches released RST_N while CLK was already high, so their first amplify phase never came. The benches hold CLK low
 for the first 250 ns.
 
+**CPU table and the command benches.** The first whole CI run with the model, agree, logic and flow benches failed
+at its last step: tools/cpu_table.tcl looked for run.log.cmd in every run folder, but a command bench keeps
+command.log.cmd and command.log instead. The table now times either pair and fails on a folder with neither, with
+tcltests for both kinds.
+
 ## Model
 
 **Parasitic capacitance on S.** The model bench takes C_p from the extracted array alone, as the charge from S to
