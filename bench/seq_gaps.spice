@@ -5,11 +5,12 @@ Jarcap sequencer phase gaps
 Vdd vdd 0 {vdd}
 Vbuf vbuf 0 {vdd}
 
-* Drive clock and reset
+* Drive clock and reset, and hold PD low
 * RST_N rises at 200 ns, so the enable is set at the 1 us rising edge and the
 * low phase at 0.5 us stays in reset.
 Vclk clk_in 0 pulse({vdd} 0 500n 1n 1n 499n 1u)
 Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
+Vpd pd_in 0 0
 
 * Step the code through 0x3C, 0xB5, 0x6A and 0xFF on the rising CLK edges
 Vd7 d7_in 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd})
@@ -24,6 +25,7 @@ Vd0 d0_in 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd})
 * Buffer the inputs through kit cells
 Xb_clk clk_in 0 0 vbuf vbuf clk sky130_fd_sc_hd__buf_2
 Xb_rst rst_in 0 0 vbuf vbuf rst_n sky130_fd_sc_hd__buf_2
+Xb_pd pd_in 0 0 vbuf vbuf pd sky130_fd_sc_hd__buf_2
 Xb_d7 d7_in 0 0 vbuf vbuf d7 sky130_fd_sc_hd__buf_2
 Xb_d6 d6_in 0 0 vbuf vbuf d6 sky130_fd_sc_hd__buf_2
 Xb_d5 d5_in 0 0 vbuf vbuf d5 sky130_fd_sc_hd__buf_2
@@ -34,7 +36,7 @@ Xb_d1 d1_in 0 0 vbuf vbuf d1 sky130_fd_sc_hd__buf_2
 Xb_d0 d0_in 0 0 vbuf vbuf d0 sky130_fd_sc_hd__buf_2
 
 * Place the sequencer
-Xdut clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 ph1e ph1 ph2
+Xdut clk rst_n pd d7 d6 d5 d4 d3 d2 d1 d0 ph1e ph1 ph2
 + selp7 selp6 selp5 selp4 selp3 selp2 selp1 selp0
 + seln7 seln6 seln5 seln4 seln3 seln2 seln1 seln0 vdd 0 jarcap_seq
 

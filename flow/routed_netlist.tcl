@@ -8,7 +8,7 @@ set cells $kit/spice/sky130_fd_sc_hd.spice
 set results build/flow/results/sky130hd/jarcap_seq/base
 set out build/flow/jarcap_seq.spice
 set ports {
-    CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 PH1E PH1 PH2
+    CLK RST_N PD D7 D6 D5 D4 D3 D2 D1 D0 PH1E PH1 PH2
     SELP7 SELP6 SELP5 SELP4 SELP3 SELP2 SELP1 SELP0
     SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0
 }

@@ -1,6 +1,6 @@
 # Leave CLK without a clock tree
 
-# CLK drives nine registers and amp_gate. The tree builder would move amp_gate
-# behind a tree buffer, which its dont_touch forbids, and nine sinks at 1 MHz
-# need no tree, so the net is routed as it stands.
+# CLK drives clock_gate and amp_gate, both dont_touch. The tree builder would move
+# them behind a tree buffer, which dont_touch forbids, and the twelve registers
+# behind clock_gate need no tree at 1 MHz, so the net is routed as it stands.
 set_cts_config -skip_nets CLK

@@ -10,6 +10,7 @@ module jarcap_dac_model (
     input  real VCM,
     input  wire CLK,
     input  wire RST_N,
+    input  wire PD,
     input  wire D7,
     input  wire D6,
     input  wire D5,
@@ -45,7 +46,7 @@ module jarcap_dac_model (
     wire [7:0] selp, seln;
 
     jarcap_seq seq (
-        .CLK  (CLK),   .RST_N(RST_N),
+        .CLK  (CLK),   .RST_N(RST_N), .PD   (PD),
         .D7   (D7),    .D6   (D6),    .D5   (D5),    .D4   (D4),
         .D3   (D3),    .D2   (D2),    .D1   (D1),    .D0   (D0),
         .PH1E (ph1e),  .PH1  (ph1),   .PH2  (ph2),
@@ -154,11 +155,15 @@ module jarcap_dac_model (
     endfunction
 
     // Follow the phases
-    // Between phases every switch is open, so OUT holds its last value.
+    // Between phases every switch is open, so OUT holds its last value. In
+    // power-down the switches tie OUT to VCM, whatever the phases.
     initial OUT = 0.0;
 
-    always @(ph1e, ph2, seln, selp, VCM, VREFP, VREFN, VDD, VSS) begin
-        if ((selp & seln) != 8'h00 || (ph1e && ph2)) begin
+    always @(ph1e, ph2, seln, selp, PD, VCM, VREFP, VREFN, VDD, VSS) begin
+        if (PD === 1'b1) begin
+            OUT = VCM;
+        end
+        else if ((selp & seln) != 8'h00 || (ph1e && ph2)) begin
             $error("jarcap_dac_model: overlap at %t: PH1E %b PH2 %b SELP %b SELN %b", $realtime, ph1e, ph2, selp, seln);
             OUT = 0.0 / 0.0;
         end

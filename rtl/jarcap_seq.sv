@@ -3,6 +3,7 @@
 module jarcap_seq (
     input  wire CLK,
     input  wire RST_N,
+    input  wire PD,
     input  wire D7,
     input  wire D6,
     input  wire D5,
@@ -32,14 +33,45 @@ module jarcap_seq (
     output wire SELN0
 );
 
+    // Stop the flops' clock in power-down
+    // The flops see no CLK edge while PD is high, so a running CLK costs no supply
+    // current then. The clock is held high rather than low, so that releasing PD
+    // never makes a rising edge and the wake count starts at a real one.
+    wire clk_run;
+
+    (* keep = 1, dont_touch = "true" *)
+    sky130_fd_sc_hd__or2_1 clock_gate (.A(CLK), .B(PD), .X(clk_run));
+
+    // Count the wake cycles
+    // PD is asynchronous to CLK. Its release can land on a CLK edge, so the count
+    // is a shift register whose first stage may resolve late and cost one cycle.
+    // RST_N low fills the register, so that a reset alone leaves every flop known
+    // and amplify starts at the first rising edge after it. A reset that overlaps
+    // the count therefore ends it. read_slang cannot infer a flop with both a set
+    // and a clear, so the stages are kit cells.
+    localparam int WAKE_STAGES = 3;
+    wire [WAKE_STAGES:0] wake;
+    wire wake_fill_n = RST_N | PD;
+    wire wake_clear_n = ~PD;
+
+    assign wake[0] = 1'b1;
+
+    for (genvar i = 0; i < WAKE_STAGES; i++) begin : wake_stage
+        sky130_fd_sc_hd__dfbbp_1 wake_flop (
+            .CLK(clk_run), .D(wake[i]), .SET_B(wake_fill_n), .RESET_B(wake_clear_n),
+            .Q(wake[i+1]), .Q_N()
+        );
+    end
+
     // Enable amplify from a rising CLK edge
     // The enable is set only on a rising edge, so the first amplify after
-    // RST_N rises is always a whole CLK low phase.
+    // RST_N rises, or after the wake count, is always a whole CLK low phase.
     logic run;
+    wire run_clear_n = RST_N & ~PD;
 
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) run <= 1'b0;
-        else        run <= 1'b1;
+    always_ff @(posedge clk_run or negedge run_clear_n) begin
+        if (!run_clear_n) run <= 1'b0;
+        else              run <= wake[WAKE_STAGES];
     end
 
     wire amp;
@@ -93,12 +125,15 @@ module jarcap_seq (
     jarcap_seq_delay #(.CLEAR(1)) ph2_fall_delay (.A(ph2_n), .X(ph2_off));
 
     // Capture the code on falling CLK
-    // RST_N clears the code only once PH1 is back high. Clearing it in
-    // amplify would race SELP rising against SELN falling on a set bit.
+    // RST_N and PD clear the code only after PH1 has been back high for one
+    // chain delay. Clearing it in amplify would race SELP rising against SELN
+    // falling on a set bit. Taken straight from PH1, the clear's release is timed
+    // from the falling edge through amp_gate and misses the flop's removal time
+    // behind clock_gate at the slow corner.
     logic [7:0] code;
-    wire code_clear_n = RST_N | ~PH1;
+    wire code_clear_n = run_clear_n | ph1_off;
 
-    always_ff @(negedge CLK or negedge code_clear_n) begin
+    always_ff @(negedge clk_run or negedge code_clear_n) begin
         if (!code_clear_n) code <= '0;
         else               code <= {D7, D6, D5, D4, D3, D2, D1, D0};
     end

@@ -7,7 +7,7 @@ set liberty $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set cells $kit/spice/sky130_fd_sc_hd.spice
 set build build/seq
 set ports {
-    CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 PH1E PH1 PH2
+    CLK RST_N PD D7 D6 D5 D4 D3 D2 D1 D0 PH1E PH1 PH2
     SELP7 SELP6 SELP5 SELP4 SELP3 SELP2 SELP1 SELP0
     SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0
 }
@@ -31,9 +31,13 @@ hierarchy -check -top jarcap_seq
 step "synthesising"
 synth -top jarcap_seq -flatten
 
+# Map without the lpflow cells
+# They are isolation and level-shift cells for split power domains, which the
+# sky130hd flow platform also marks dont_use. abc otherwise takes
+# lpflow_isobufsrc_1 for the AND of RST_N and the inverted PD.
 step "mapping flops and logic to sky130_fd_sc_hd"
-dfflibmap -liberty $liberty
-abc -liberty $liberty
+dfflibmap -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
+abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 opt_clean
 
 # Tie constants to a kit cell, never to a rail in the netlist

@@ -14,26 +14,66 @@ module jarcap_seq_reset_tb;
     localparam int  SAMPLES_MIN = 2 * RUN_CLOCKS;
 
     real vdd = 1.8, vss = 0.0, vrefp = 1.3, vrefn = 0.3, vcm = 0.3;
-    real out;
+    real out_pd_low, out_pd_high, out_short;
     logic clk = 1'bx;
     logic rst_n = 1'bx;
+    logic pd_low = 1'bx;
+    logic pd_high = 1'bx;
     logic [7:0] d = 8'hxx;
+    logic rst_short_n = 1'bx;
+    logic pd_short = 1'bx;
+    logic [7:0] d_short = 8'hxx;
 
-    jarcap_dac_model dut (
+    // Reset one DAC with PD low and one with PD high, from the same inputs
+    jarcap_dac_model dut_pd_low (
         .VDD(vdd), .VSS(vss), .VREFP(vrefp), .VREFN(vrefn), .VCM(vcm),
-        .CLK(clk), .RST_N(rst_n),
+        .CLK(clk), .RST_N(rst_n), .PD(pd_low),
         .D7(d[7]), .D6(d[6]), .D5(d[5]), .D4(d[4]),
         .D3(d[3]), .D2(d[2]), .D1(d[1]), .D0(d[0]),
-        .OUT(out)
+        .OUT(out_pd_low)
     );
 
-    // All 19 sequencer outputs, named for the report
-    wire [18:0] outputs = {
-        dut.seq.PH1E, dut.seq.PH1, dut.seq.PH2,
-        dut.seq.SELP7, dut.seq.SELP6, dut.seq.SELP5, dut.seq.SELP4,
-        dut.seq.SELP3, dut.seq.SELP2, dut.seq.SELP1, dut.seq.SELP0,
-        dut.seq.SELN7, dut.seq.SELN6, dut.seq.SELN5, dut.seq.SELN4,
-        dut.seq.SELN3, dut.seq.SELN2, dut.seq.SELN1, dut.seq.SELN0
+    jarcap_dac_model dut_pd_high (
+        .VDD(vdd), .VSS(vss), .VREFP(vrefp), .VREFN(vrefn), .VCM(vcm),
+        .CLK(clk), .RST_N(rst_n), .PD(pd_high),
+        .D7(d[7]), .D6(d[6]), .D5(d[5]), .D4(d[4]),
+        .D3(d[3]), .D2(d[2]), .D1(d[1]), .D0(d[0]),
+        .OUT(out_pd_high)
+    );
+
+    // Reset a third DAC with PD low for 100 ns inside one CLK high phase, so that no
+    // clock edge helps the reset, with its code known from then on
+    jarcap_dac_model dut_short (
+        .VDD(vdd), .VSS(vss), .VREFP(vrefp), .VREFN(vrefn), .VCM(vcm),
+        .CLK(clk), .RST_N(rst_short_n), .PD(pd_short),
+        .D7(d_short[7]), .D6(d_short[6]), .D5(d_short[5]), .D4(d_short[4]),
+        .D3(d_short[3]), .D2(d_short[2]), .D1(d_short[1]), .D0(d_short[0]),
+        .OUT(out_short)
+    );
+
+    // All 19 sequencer outputs of each, named for the report
+    wire [18:0] outputs_pd_low = {
+        dut_pd_low.seq.PH1E, dut_pd_low.seq.PH1, dut_pd_low.seq.PH2,
+        dut_pd_low.seq.SELP7, dut_pd_low.seq.SELP6, dut_pd_low.seq.SELP5, dut_pd_low.seq.SELP4,
+        dut_pd_low.seq.SELP3, dut_pd_low.seq.SELP2, dut_pd_low.seq.SELP1, dut_pd_low.seq.SELP0,
+        dut_pd_low.seq.SELN7, dut_pd_low.seq.SELN6, dut_pd_low.seq.SELN5, dut_pd_low.seq.SELN4,
+        dut_pd_low.seq.SELN3, dut_pd_low.seq.SELN2, dut_pd_low.seq.SELN1, dut_pd_low.seq.SELN0
+    };
+
+    wire [18:0] outputs_pd_high = {
+        dut_pd_high.seq.PH1E, dut_pd_high.seq.PH1, dut_pd_high.seq.PH2,
+        dut_pd_high.seq.SELP7, dut_pd_high.seq.SELP6, dut_pd_high.seq.SELP5, dut_pd_high.seq.SELP4,
+        dut_pd_high.seq.SELP3, dut_pd_high.seq.SELP2, dut_pd_high.seq.SELP1, dut_pd_high.seq.SELP0,
+        dut_pd_high.seq.SELN7, dut_pd_high.seq.SELN6, dut_pd_high.seq.SELN5, dut_pd_high.seq.SELN4,
+        dut_pd_high.seq.SELN3, dut_pd_high.seq.SELN2, dut_pd_high.seq.SELN1, dut_pd_high.seq.SELN0
+    };
+
+    wire [18:0] outputs_short = {
+        dut_short.seq.PH1E, dut_short.seq.PH1, dut_short.seq.PH2,
+        dut_short.seq.SELP7, dut_short.seq.SELP6, dut_short.seq.SELP5, dut_short.seq.SELP4,
+        dut_short.seq.SELP3, dut_short.seq.SELP2, dut_short.seq.SELP1, dut_short.seq.SELP0,
+        dut_short.seq.SELN7, dut_short.seq.SELN6, dut_short.seq.SELN5, dut_short.seq.SELN4,
+        dut_short.seq.SELN3, dut_short.seq.SELN2, dut_short.seq.SELN1, dut_short.seq.SELN0
     };
 
     function automatic string output_name(input int index);
@@ -49,21 +89,27 @@ module jarcap_seq_reset_tb;
     int samples = 0;
     bit watching = 1'b0;
 
-    task automatic check_known(input string when);
+    task automatic check_one(input string when, input string which, input logic [18:0] outputs, input real out);
         for (int index = 18; index >= 0; index--) begin
             if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) begin
                 unknown_count++;
-                $display("UNKNOWN at %0.3f ns (%s): %s is %b", $realtime, when, output_name(index), outputs[index]);
+                $display("UNKNOWN at %0.3f ns (%s, %s): %s is %b", $realtime, when, which, output_name(index), outputs[index]);
             end
         end
         if (out != out) begin
             unknown_count++;
-            $display("UNKNOWN at %0.3f ns (%s): OUT is NaN", $realtime, when);
+            $display("UNKNOWN at %0.3f ns (%s, %s): OUT is NaN", $realtime, when, which);
         end
     endtask
 
-    always @(outputs) if (watching) check_known("output change");
-    always @(out) if (watching) check_known("OUT change");
+    task automatic check_known(input string when);
+        check_one(when, "PD low", outputs_pd_low, out_pd_low);
+        check_one(when, "PD high", outputs_pd_high, out_pd_high);
+        check_one(when, "short reset", outputs_short, out_short);
+    endtask
+
+    always @(outputs_pd_low, outputs_pd_high, outputs_short) if (watching) check_known("output change");
+    always @(out_pd_low, out_pd_high, out_short) if (watching) check_known("OUT change");
 
     initial begin
         wait (watching);
@@ -82,7 +128,8 @@ module jarcap_seq_reset_tb;
         forever #(HALF_NS) clk = ~clk;
     end
 
-    // Drive RST_N low off the clock edges and watch from one period later
+    // Drive RST_N low off the clock edges, with PD low on one DAC and high on the other,
+    // and watch from one period later
     realtime reset_fall;
 
     initial begin
@@ -92,10 +139,19 @@ module jarcap_seq_reset_tb;
         $display("jarcap_seq_reset_tb: inputs unknown from 0 ns, clock from 40 ns");
         #2333.3;
         rst_n = 1'b0;
+        pd_low = 1'b0;
+        pd_high = 1'b1;
+        rst_short_n = 1'b0;
+        pd_short = 1'b0;
+        d_short = 8'ha5;
         reset_fall = $realtime;
-        $display("jarcap_seq_reset_tb: RST_N low at %0.3f ns with D unknown", reset_fall);
+        $display("jarcap_seq_reset_tb: RST_N low at %0.3f ns with D unknown, PD low on one DAC and high on the other",
+                 reset_fall);
+        #100.0;
+        rst_short_n = 1'b1;
+        $display("jarcap_seq_reset_tb: RST_N high at %0.3f ns on the DAC with the short reset, its code 0xa5", $realtime);
 
-        #(PERIOD_NS);
+        #(PERIOD_NS - 100.0);
         watching = 1'b1;
         $display("jarcap_seq_reset_tb: watching from %0.3f ns", $realtime);
         check_known("one period after RST_N fell");
@@ -103,6 +159,15 @@ module jarcap_seq_reset_tb;
         #(2 * PERIOD_NS + 271.9);
         rst_n = 1'b1;
         $display("jarcap_seq_reset_tb: RST_N high at %0.3f ns, D known from the next rising edge", $realtime);
+
+        // Release PD one period later, in a low phase, and run the codes through its wake count
+        fork
+            begin
+                #(PERIOD_NS);
+                pd_high = 1'b0;
+                $display("jarcap_seq_reset_tb: PD low at %0.3f ns on the DAC held in power-down", $realtime);
+            end
+        join_none
 
         // Run known codes, D changing on the rising edge
         for (int k = 0; k < RUN_CLOCKS; k++) begin

@@ -9,13 +9,21 @@ module jarcap_seq_tb;
     // Every phase gap is one chain of eight 0.5 ns delay cells
     localparam real GAP_MIN_NS = 4.0;
 
-    // PH1E and PH1 return one chain after RST_N falls
+    // PH1E and PH1 return one chain after RST_N falls or PD rises, and the code clears one chain later
     localparam real RESET_SETTLE_NS = 5.0;
+    localparam real CODE_SETTLE_NS = 10.0;
+
+    // Rising CLK edges that PD's release holds reset for
+    localparam int  WAKE_EDGES = 4;
+
+    // PD pulses below, and the first amplify phases that follow a finished wake count
+    localparam int  PD_PULSES = 10;
+    localparam int  WAKE_AMPLIFIES = 9;
 
     localparam real OUT_TOLERANCE = 1e-6;
-    localparam int  RANDOM_CODES = 200;
+    localparam int  RANDOM_CODES = 260;
     localparam int  SEED = 7919;
-    localparam real TIME_LIMIT_NS = 300000.0;
+    localparam real TIME_LIMIT_NS = 400000.0;
 
     // Read edge times 1 ps after an edge, so that every edge of the same time step is recorded first
     localparam real SETTLE_STEP_NS = 0.001;
@@ -24,11 +32,12 @@ module jarcap_seq_tb;
     real out;
     logic clk = 1'b1;
     logic rst_n = 1'bx;
+    logic pd = 1'b0;
     logic [7:0] d = 8'h00;
 
     jarcap_dac_model dut (
         .VDD(vdd), .VSS(vss), .VREFP(vrefp), .VREFN(vrefn), .VCM(vcm),
-        .CLK(clk), .RST_N(rst_n),
+        .CLK(clk), .RST_N(rst_n), .PD(pd),
         .D7(d[7]), .D6(d[6]), .D5(d[5]), .D4(d[4]),
         .D3(d[3]), .D2(d[2]), .D1(d[1]), .D0(d[0]),
         .OUT(out)
@@ -43,6 +52,10 @@ module jarcap_seq_tb;
     wire [7:0] seln = {dut.seq.SELN7, dut.seq.SELN6, dut.seq.SELN5, dut.seq.SELN4,
                        dut.seq.SELN3, dut.seq.SELN2, dut.seq.SELN1, dut.seq.SELN0};
 
+    // Sequencer nets inside: the flops' gated clock and the code register
+    wire clk_run = dut.seq.clk_run;
+    wire [7:0] code_held = dut.seq.code;
+
     int failures = 0;
     int amplify_checks = 0;
     bit armed = 1'b0;
@@ -56,32 +69,44 @@ module jarcap_seq_tb;
     // Clock at 1 MHz, high for reset
     always #(HALF_NS) clk = ~clk;
 
-    // Expect amplify after a rising edge with RST_N high, on the code that D held at the falling edge
+    // Count the rising edges since PD fell, up to the wake count
+    // RST_N low with PD low fills the count, as it fills the sequencer's wake register.
+    int wake_edges = WAKE_EDGES;
+
+    always @(posedge pd) wake_edges = 0;
+    always @(negedge pd) if (rst_n === 1'b0) wake_edges = WAKE_EDGES;
+    always @(negedge rst_n) if (pd === 1'b0) wake_edges = WAKE_EDGES;
+    always @(posedge clk) if (pd === 1'b0 && wake_edges < WAKE_EDGES) wake_edges <= wake_edges + 1;
+
+    // Expect amplify after a rising edge with RST_N high, PD low and the wake count done,
+    // on the code that D held at the falling edge
     logic run_expected = 1'b0;
     logic [7:0] code_expected = 8'h00;
     logic [7:0] d_at_rise = 8'h00;
 
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n) run_expected <= 1'b0;
-        else        run_expected <= 1'b1;
+    always @(posedge clk or negedge rst_n or posedge pd) begin
+        if (!rst_n || pd) run_expected <= 1'b0;
+        else              run_expected <= (wake_edges >= WAKE_EDGES - 1);
     end
 
     always @(negedge clk) begin
-        if (rst_n) code_expected = d;
-        else       code_expected = 8'h00;
+        if (rst_n && !pd) code_expected = d;
+        else              code_expected = 8'h00;
     end
 
     always @(posedge clk) d_at_rise = d;
 
     // Record phase edges
     realtime ph1e_fall = -1.0e9, ph1_fall = -1.0e9, ph2_rise = -1.0e9, ph2_fall = -1.0e9;
-    realtime reset_fall = -1.0e9;
+    realtime reset_fall = -1.0e9, pd_rise = -1.0e9, clk_fall = -1.0e9;
 
     always @(negedge ph1e)  ph1e_fall  = $realtime;
     always @(negedge ph1)   ph1_fall   = $realtime;
     always @(posedge ph2)   ph2_rise   = $realtime;
     always @(negedge ph2)   ph2_fall   = $realtime;
     always @(negedge rst_n) reset_fall = $realtime;
+    always @(posedge pd)    pd_rise    = $realtime;
+    always @(negedge clk)   clk_fall   = $realtime;
 
     // Check the order leaving reset
     always @(negedge ph1) if (armed) begin
@@ -177,6 +202,121 @@ module jarcap_seq_tb;
     always @(negedge ph1)  if (armed && !rst_n) fail("PH1 fell with RST_N low");
     always @(posedge ph2)  if (armed && !rst_n) fail("PH2 rose with RST_N low");
 
+    // Check the power-down hold: reset, no SELN and OUT at VCM
+    int pd_checks = 0;
+    int pd_settled = 0;
+
+    task automatic check_pd_hold(input string when);
+        pd_checks++;
+        if (ph1e !== 1'b1 || ph1 !== 1'b1 || ph2 !== 1'b0 || seln !== 8'h00 || selp !== 8'hff)
+            fail($sformatf("%s with PD high: PH1E %b PH1 %b PH2 %b SELP %b SELN %b",
+                           when, ph1e, ph1, ph2, selp, seln));
+        if (!(out - vcm <= OUT_TOLERANCE && vcm - out <= OUT_TOLERANCE))
+            fail($sformatf("%s with PD high: OUT %.9f V, expected VCM %.9f V", when, out, vcm));
+    endtask
+
+    always @(ph1e, ph1, ph2, selp, seln)
+        if (armed && pd === 1'b1 && $realtime - pd_rise >= RESET_SETTLE_NS) check_pd_hold("output change");
+
+    always @(posedge pd) begin
+        #(RESET_SETTLE_NS);
+        if (armed && pd === 1'b1) begin
+            pd_settled++;
+            check_pd_hold("settled");
+        end
+    end
+
+    // Check that the code register holds 0 in power-down
+    task automatic check_pd_code(input string when);
+        pd_checks++;
+        if (code_held !== 8'h00) fail($sformatf("code register %b %s with PD high", code_held, when));
+    endtask
+
+    always @(posedge pd) begin
+        #(CODE_SETTLE_NS);
+        if (armed && pd === 1'b1) check_pd_code("settled");
+    end
+
+    // Check that no flop's clock moves in power-down
+    // The gated clock may rise with PD itself, when PD comes in a CLK low phase.
+    always @(clk_run) if (armed && pd === 1'b1 && $realtime > pd_rise)
+        fail($sformatf("flop clock moved to %b with PD high", clk_run));
+
+    // OUT and SELN react to PD at once, so they are checked without the settling time
+    always @(out)
+        if (armed && pd === 1'b1 && !(out - vcm <= OUT_TOLERANCE && vcm - out <= OUT_TOLERANCE))
+            fail($sformatf("OUT %.9f V with PD high, expected VCM %.9f V", out, vcm));
+
+    always @(posedge pd) begin
+        #(SETTLE_STEP_NS);
+        if (armed && pd === 1'b1 && !(out - vcm <= OUT_TOLERANCE && vcm - out <= OUT_TOLERANCE))
+            fail($sformatf("OUT %.9f V just after PD rose, expected VCM %.9f V", out, vcm));
+    end
+
+    logic [7:0] seln_before = 8'h00;
+
+    always @(seln) begin
+        if (armed && pd === 1'b1 && (seln & ~seln_before) != 8'h00)
+            fail($sformatf("SELN %b rose with PD high", seln & ~seln_before));
+        seln_before = seln;
+    end
+
+    // Check that no phase leaves reset while PD is high or during the wake count
+    always @(negedge ph1e) if (armed && (pd || wake_edges < WAKE_EDGES))
+        fail($sformatf("PH1E fell with PD %b, %0d rising edges into the wake count", pd, wake_edges));
+    always @(negedge ph1)  if (armed && (pd || wake_edges < WAKE_EDGES))
+        fail($sformatf("PH1 fell with PD %b, %0d rising edges into the wake count", pd, wake_edges));
+    always @(posedge ph2)  if (armed && (pd || wake_edges < WAKE_EDGES))
+        fail($sformatf("PH2 rose with PD %b, %0d rising edges into the wake count", pd, wake_edges));
+
+    // Check the first amplify after each wake count
+    // It must start at a falling CLK edge at least four rising edges after PD fell, unless
+    // RST_N was low after PD fell, keep PH2 high to the end of the CLK low phase and end on
+    // the code captured at that falling edge.
+    int  wake_amplifies = 0;
+    int  rises_since_pd = 0;
+    bit  wake_pending = 1'b0;
+    bit  reset_in_wake = 1'b0;
+
+    always @(posedge pd) wake_pending = 1'b0;
+    always @(negedge pd) begin
+        wake_pending = 1'b1;
+        rises_since_pd = 0;
+        reset_in_wake = (rst_n !== 1'b1);
+    end
+    always @(negedge rst_n) if (pd === 1'b0) reset_in_wake = 1'b1;
+    always @(posedge clk) if (pd === 1'b0) rises_since_pd++;
+
+    always @(negedge ph1e) if (armed && wake_pending) begin
+        realtime start;
+        logic [7:0] code;
+        real target;
+        start = $realtime;
+        wake_pending = 1'b0;
+        wake_amplifies++;
+        if (clk !== 1'b0 || start - clk_fall > SETTLE_STEP_NS)
+            fail($sformatf("first amplify after the wake count began %0.3f ns after the falling CLK edge",
+                           start - clk_fall));
+        if (!reset_in_wake && rises_since_pd < WAKE_EDGES)
+            fail($sformatf("first amplify after the wake count began after %0d rising edges, fewer than %0d",
+                           rises_since_pd, WAKE_EDGES));
+        #(HALF_NS - 1.0);
+        code = code_expected;
+        target = expected_out(code);
+        if (ph2 !== 1'b1 || ph2_fall > start)
+            fail($sformatf("first amplify after the wake count was cut short: PH2 %b, last fell at %0.3f ns",
+                           ph2, ph2_fall));
+        if (!(out - target <= OUT_TOLERANCE && target - out <= OUT_TOLERANCE))
+            fail($sformatf("OUT %.9f V at the end of the first amplify after the wake count, expected %.9f V for code %0d",
+                           out, target, code));
+        if (reset_in_wake)
+            $display("first amplify after the wake count from %0.3f ns, %0d rising edges after PD fell, RST_N low since, code %0d",
+                     start, rises_since_pd, code);
+        else
+            $display("first amplify after the wake count from %0.3f ns, %0d rising edges after PD fell, code %0d",
+                     start, rises_since_pd, code);
+    end
+
     // Check OUT for NaN at every change
     always @(out) if (armed && out != out) fail("OUT is NaN");
 
@@ -188,6 +328,11 @@ module jarcap_seq_tb;
     task automatic check_state(input bit phase_end);
         real target;
         if (!rst_n && $realtime - reset_fall < RESET_SETTLE_NS) return;
+        if (pd && $realtime - pd_rise < RESET_SETTLE_NS) return;
+        if (pd) begin
+            check_pd_hold("sample");
+            check_pd_code("in a sample");
+        end
 
         if (run_expected && !clk) begin
             if (ph1e !== 1'b0 || ph1 !== 1'b0 || ph2 !== 1'b1)
@@ -248,6 +393,43 @@ module jarcap_seq_tb;
         pulse_reset(180002.0, 182499.1, "between PH2 and PH1 leaving amplify");
     end
 
+    // Raise PD in a reset phase, in amplify, in the wake count, with RST_N and inside the gaps
+    task automatic set_input(input realtime at, input string line, input logic level, input string what);
+        #(at - $realtime);
+        if (line == "PD") pd = level;
+        else              rst_n = level;
+        $display("%s at %0.3f ns", what, $realtime);
+    endtask
+
+    initial begin
+        set_input( 20250.0, "PD", 1'b1, "PD high in a reset phase, held three periods");
+        set_input( 23250.0, "PD", 1'b0, "PD low");
+        set_input( 40737.3, "PD", 1'b1, "PD high in amplify");
+        set_input( 42811.7, "PD", 1'b0, "PD low in amplify");
+        set_input( 70250.0, "PD", 1'b1, "PD high in a reset phase");
+        set_input( 71250.3, "PD", 1'b0, "PD low");
+        set_input( 73650.0, "PD", 1'b1, "PD high again two rising edges into the wake count");
+        set_input( 74100.5, "PD", 1'b0, "PD low");
+        set_input(100250.0, "RST_N", 1'b0, "RST_N low before PD");
+        set_input(100700.0, "PD", 1'b1, "PD high with RST_N low");
+        set_input(102300.0, "RST_N", 1'b1, "RST_N high with PD high");
+        set_input(103400.0, "PD", 1'b0, "PD low after RST_N");
+        set_input(130737.3, "PD", 1'b1, "PD high in amplify before RST_N");
+        set_input(131300.0, "RST_N", 1'b0, "RST_N low with PD high");
+        set_input(132650.0, "PD", 1'b0, "PD low with RST_N low");
+        set_input(134200.0, "RST_N", 1'b1, "RST_N high two rising edges after PD fell");
+        set_input(160250.0, "PD", 1'b1, "PD high before RST_N");
+        set_input(160650.0, "RST_N", 1'b0, "RST_N low with PD high");
+        set_input(161250.0, "PD", 1'b0, "PD low with RST_N low");
+        set_input(166300.0, "RST_N", 1'b1, "RST_N high five rising edges after PD fell");
+        set_input(190502.0, "PD", 1'b1, "PD high between PH1E and PH1 leaving reset");
+        set_input(192999.5, "PD", 1'b0, "PD low 0.5 ns before a rising edge");
+        set_input(200510.0, "PD", 1'b1, "PD high between PH2 and SELN");
+        set_input(201700.0, "PD", 1'b0, "PD low in a low phase");
+        set_input(210002.0, "PD", 1'b1, "PD high between PH2 and PH1 leaving amplify");
+        set_input(211250.0, "PD", 1'b0, "PD low");
+    end
+
     // Drive the codes, D changing on the rising edge
     int directed[$] = '{0, 1, 2, 4, 8, 15, 16, 31, 32, 63, 64, 127, 128, 191, 192, 255};
 
@@ -275,7 +457,13 @@ module jarcap_seq_tb;
 
         foreach (directed[k])
             if (!amplified[directed[k]]) fail($sformatf("code %0d never reached the end of an amplify", directed[k]));
+        if (wake_amplifies != WAKE_AMPLIFIES)
+            fail($sformatf("%0d first amplify phases after a wake count, %0d expected", wake_amplifies, WAKE_AMPLIFIES));
+        if (pd_settled != PD_PULSES)
+            fail($sformatf("%0d PD pulses checked once settled, %0d expected", pd_settled, PD_PULSES));
         $display("jarcap_seq_tb: %0d amplify ends checked", amplify_checks);
+        $display("jarcap_seq_tb: %0d power-down hold checks, %0d first amplify phases after a wake count",
+                 pd_checks, wake_amplifies);
         $display("failures = %0d", failures);
         $finish;
     end

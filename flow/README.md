@@ -37,7 +37,7 @@ flow/jarcap_seq.sdc holds the timing, and flow/config.mk the flow settings.
 |---|---|
 | CLK | 1000 ns period, no clock tree |
 | D7..D0 | input delay 500 ns (min) to 700 ns (max) after the falling CLK edge |
-| RST_N | asynchronous, no input delay |
+| RST_N, PD | asynchronous, no input delay |
 | outputs | no output delay; 50 fF on PH1E, PH1 and PH2, 10 fF on each select |
 | inputs | driven by sky130_fd_sc_hd__buf_2 |
 | derate | 0.95 early, 1.05 late |
@@ -47,12 +47,17 @@ flow/jarcap_seq.sdc holds the timing, and flow/config.mk the flow settings.
 D changes on the rising CLK edge and the code register takes it on the falling edge. Its input delays therefore
 count from the falling edge that comes half a period before the change, and allow 200 ns for D to settle.
 
+PD stops the registers' clock through clock_gate (clk_run = CLK | PD). Because PD has no input delay, clock_gate is
+not timed as a clock gate and no path from PD is timed. A release of PD next to a CLK edge can leave the first wake
+stage a cycle late, which the wake count allows, or a code bit unsettled while PH1 still holds every select in reset.
+
 Every cell that carries keep in the RTL (the delay chains, the phase gates, drivers and inverters, and amp_gate) is
 made dont_touch by flow/keep_cells.tcl right after the netlist is loaded, so the flow can neither remove nor resize
 it. Yosys's keep attribute does not reach OpenROAD on its own. Because global_connect skips dont_touch cells, the same
-hook connects the supplies first. CLK drives amp_gate as well as the nine registers, and the tree builder would put a
-buffer in front of amp_gate, which dont_touch forbids, so flow/skip_tree.tcl leaves CLK without a tree. The delay
-cells are also dont_use, so the resizer never picks one as a port or repair buffer.
+hook connects the supplies first. CLK drives amp_gate and clock_gate, and the tree builder would put a buffer in
+front of amp_gate, which dont_touch forbids, so flow/skip_tree.tcl leaves CLK without a tree. The twelve registers
+hang on clk_run behind the kept clock_gate, which gets no tree either. The delay cells are also dont_use, so the
+resizer never picks one as a port or repair buffer.
 
 ## Phase gaps
 
@@ -75,9 +80,11 @@ OpenSTA (flow/sta_corner.tcl), with the routed netlist, the final SDC and the SP
 | setup_slack_fast_ns | worst setup or recovery slack at the fast corner |
 | hold_slack_fast_ns | worst hold or removal slack at the fast corner |
 
-Note that the smallest hold slack is a removal check of the code register. It runs from the falling CLK edge through
-amp_gate, ph1_gate and PH1 to RESET_B. That path matters only while RST_N is low, and then amp_gate is held off and
-PH1 stays high, so the edge it times never comes. It is timed all the same.
+Note that the code register's removal check runs from the falling CLK edge through amp_gate, ph1_gate, PH1 and the
+PH1 delay chain to RESET_B. That path matters only while RST_N is low or PD is high, and then amp_gate is held off
+and PH1 stays high, so the edge it times never comes. It is timed all the same, and the clear is taken after the
+delay chain because the path straight from PH1 misses the removal time behind clock_gate at the slow corner. The
+smallest hold slack is then the hold check between wake stages.
 
 ## Routed SPICE netlist
 
