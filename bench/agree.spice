@@ -14,8 +14,9 @@ Vclk clk_in clk_first pulse({vdd} 0 500n 1n 1n 499n 1u)
 * Hold CLK low for the first 250 ns, so that RST_N is released before a rising edge
 Vclk_first clk_first 0 pwl(0 {-vdd} 250n {-vdd} 251n 0)
 Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
+Vpd pd_in 0 0
 
-Xh vdd vbuf clk_in rst_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in out jarcap_harness
+Xh vdd vbuf clk_in rst_in pd_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in out jarcap_harness
 
 .control
 save v(out)

@@ -1,7 +1,7 @@
 * Whole-DAC test harness
 
 * References through 1 kOhm, kit buffers on the digital inputs, 2 pF next stage
-.subckt jarcap_harness VDD VBUF CLK_IN RST_IN D7_IN D6_IN D5_IN D4_IN D3_IN D2_IN D1_IN D0_IN OUT
+.subckt jarcap_harness VDD VBUF CLK_IN RST_IN PD_IN D7_IN D6_IN D5_IN D4_IN D3_IN D2_IN D1_IN D0_IN OUT
 
 * References through their 1 kOhm
 Xrefs VREFP VREFN VCM jarcap_refs
@@ -9,6 +9,7 @@ Xrefs VREFP VREFN VCM jarcap_refs
 * Digital inputs through kit buffers on the bench supply
 Xbuf_clk CLK_IN 0 0 VBUF VBUF CLK sky130_fd_sc_hd__buf_2
 Xbuf_rst RST_IN 0 0 VBUF VBUF RST_N sky130_fd_sc_hd__buf_2
+Xbuf_pd PD_IN 0 0 VBUF VBUF PD sky130_fd_sc_hd__buf_2
 Xbuf_d7 D7_IN 0 0 VBUF VBUF D7 sky130_fd_sc_hd__buf_2
 Xbuf_d6 D6_IN 0 0 VBUF VBUF D6 sky130_fd_sc_hd__buf_2
 Xbuf_d5 D5_IN 0 0 VBUF VBUF D5 sky130_fd_sc_hd__buf_2
@@ -19,7 +20,7 @@ Xbuf_d1 D1_IN 0 0 VBUF VBUF D1 sky130_fd_sc_hd__buf_2
 Xbuf_d0 D0_IN 0 0 VBUF VBUF D0 sky130_fd_sc_hd__buf_2
 
 * Device under test and its next stage
-Xdut VDD 0 VREFP VREFN VCM CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 OUT jarcap_dac
+Xdut VDD 0 VREFP VREFN VCM CLK RST_N PD D7 D6 D5 D4 D3 D2 D1 D0 OUT jarcap_dac
 Cnext OUT 0 2p
 .ends jarcap_harness
 
@@ -33,9 +34,10 @@ Rrefn refn_src VREFN 1k
 Rvcm vcm_src VCM 1k
 .ends jarcap_refs
 
-* Held control levels for the AC decks, through kit buffers on the DAC supply
+* Held control levels for the AC decks, through kit buffers on the DAC supply, with PD low
 .subckt jarcap_held VDD PH1E PH1 PH2 SELP7 SELP6 SELP5 SELP4 SELP3 SELP2 SELP1 SELP0
-+ SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0 ph1e=0 ph1=0 ph2=1 code=0
++ SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0 PD ph1e=0 ph1=0 ph2=1 code=0
+Xb_pd 0 0 0 VDD VDD PD sky130_fd_sc_hd__buf_2
 Vlev_ph1e lev_ph1e 0 {ph1e*vdd}
 Vlev_ph1 lev_ph1 0 {ph1*vdd}
 Vlev_ph2 lev_ph2 0 {ph2*vdd}

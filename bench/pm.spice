@@ -9,14 +9,14 @@ Jarcap phase margin: reset and amplify loops with a Tian probe at the op-amp out
 Xrefs VREFP VREFN VCM jarcap_refs
 
 * Op-amp, bias and network
-Xamp VDD 0 VCM S OUTA IBIAS jarcap_opamp
-Xbias VDD 0 IBIAS jarcap_bias
+Xamp VDD 0 VCM S OUTA IBIAS PD jarcap_opamp
+Xbias VDD 0 IBIAS PD jarcap_bias
 Xnet VDD 0 VREFP VREFN VCM S OUT PH1E PH1 PH2
 + SELP7 SELP6 SELP5 SELP4 SELP3 SELP2 SELP1 SELP0
-+ SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0 jarcap_dac_network
++ SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0 PD jarcap_dac_network
 Xheld VDD PH1E PH1 PH2
 + SELP7 SELP6 SELP5 SELP4 SELP3 SELP2 SELP1 SELP0
-+ SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0 jarcap_held ph1e={ph1e} ph1={ph1} ph2={ph2} code={code}
++ SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0 PD jarcap_held ph1e={ph1e} ph1={ph1} ph2={ph2} code={code}
 * estimated wire load, as in the core
 Cw_ibias IBIAS 0 10f
 

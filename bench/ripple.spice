@@ -13,10 +13,11 @@ Vclk clk_in clk_first pulse({vdd} 0 500n 1n 1n 499n 1u)
 * Hold CLK low for the first 250 ns, so that RST_N is released before a rising edge
 Vclk_first clk_first 0 pwl(0 {-vdd} 250n {-vdd} 251n 0)
 Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
+Vpd pd_in 0 0
 Vone one_in 0 {vdd}
 Vzero zero_in 0 0
 
-Xh vdd vbuf clk_in rst_in one_in zero_in zero_in zero_in zero_in zero_in zero_in zero_in out jarcap_harness
+Xh vdd vbuf clk_in rst_in pd_in one_in zero_in zero_in zero_in zero_in zero_in zero_in zero_in out jarcap_harness
 
 .control
 save v(out) v(xh.clk)

@@ -10,9 +10,10 @@ Vbuf vbuf 0 {vdd}
 * Reset until 500 ns, then amplify for 3 us at code 255
 Vclk clk_in 0 pwl(0 0 250n 0 251n {vdd} 500n {vdd} 501n 0)
 Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
+Vpd pd_in 0 0
 Vcode code_in 0 {vdd}
 
-Xh vdd vbuf clk_in rst_in code_in code_in code_in code_in code_in code_in code_in code_in out jarcap_harness
+Xh vdd vbuf clk_in rst_in pd_in code_in code_in code_in code_in code_in code_in code_in code_in out jarcap_harness
 
 .control
 save v(out) v(xh.clk) v(xh.xdut.s)

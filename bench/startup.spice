@@ -5,9 +5,10 @@ Jarcap bias start-up
 Vdd vdd 0 pwl(0 {vstart} {tramp} {vdd})
 
 * Bias with its op-amp load
-Xbias vdd 0 ibias jarcap_bias
+Xb_pd 0 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+Xbias vdd 0 ibias pd jarcap_bias
 Vmeter ibias_amp ibias 0
-Xamp vdd 0 cm cm out ibias_amp jarcap_opamp
+Xamp vdd 0 cm cm out ibias_amp pd jarcap_opamp
 Vcm cm 0 0.3
 Cload out 0 2p
 

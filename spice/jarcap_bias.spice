@@ -1,6 +1,6 @@
 * Jarcap bias reference
 
-.subckt jarcap_bias VDD VSS IBIAS
+.subckt jarcap_bias VDD VSS IBIAS PD
 
 * PMOS mirror
 XPm1 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; L = 4 for low gds, same W/L as the op-amp unit
@@ -35,13 +35,23 @@ XNoc IBIAS VC OC VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 * Start-up
 * SU rises with VDD while VN is low, and Nsu then pulls VP down. Once the reference runs, Nsk holds SU near VSS.
 * Long stack keeps the pull-up under 0.5 uA
-XPsu1 SUP1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPsu1 SUP1 VSS SUP0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPsu2 SUP2 VSS SUP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPsu3 SUP3 VSS SUP2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPsu4 SUP4 VSS SUP3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPsu5 SU VSS SUP4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNsk SU VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small, so the start-up stays on until the reference is well up
 XNsu VP SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; start-up device
+
+* Power-down
+* Cut the pull-up stack and hold SU low as well as pulling VP and VN, so that Nsu cannot fight the VP pull-up.
+* On release SU rises through the stack and the reference starts as it does after a supply ramp.
+XNpd_inv PD_B PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum inverter
+XPpd_inv PD_B PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum inverter
+XPpd_vp VP PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum size, tens of uA against the 10 uA that Nc2 sinks, gate follows VDD when off
+XNpd_vn VN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; about 40 uA against Pm1's 10 uA, L = 1 because a faster pull kicks NR below VSS through Nm2's gate
+XPpd_cut SUP0 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum size, negligible in series with the stack's 40 um of length
+XNpd_su SU PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum size, holds only leakage once the stack is cut
 
 * Estimated wire loads
 Cw_vn VN VSS 10f

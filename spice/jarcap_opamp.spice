@@ -1,9 +1,9 @@
 * Jarcap op-amp
 
-.subckt jarcap_opamp VDD VSS INP INN OUT IBIAS
+.subckt jarcap_opamp VDD VSS INP INN OUT IBIAS PD
 
 * Input low-pass
-XRf INP INPF VSS sky130_fd_pr__res_high_po w=1 l=138  ; about 50 kOhm
+XRf INP INPF VSS sky130_fd_pr__res_high_po w=0.69 l=94.87  ; about 45 kOhm at tt, 0.69 um for a short serpentine, as the filter needs no matching
 XCf INPF VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  ; about 1 pF
 
 * Bias diode and load mirror
@@ -36,8 +36,8 @@ XPt4b TAIL IBIAS TAILM VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=8
 * Input pair with source degeneration, body on TAIL
 * The degeneration sets gm near 9 times the drain current over 1 V, so the slew rate keeps up with the
 * bandwidth while the wide pair stays in weak inversion for headroom at 0.3 V input.
-XRsa TAIL SA VSS sky130_fd_pr__res_high_po w=1 l=7  ; about 2.6 kOhm
-XRsb TAIL SB VSS sky130_fd_pr__res_high_po w=1 l=7  ; about 2.6 kOhm
+XRsa TAIL SA VSS sky130_fd_pr__res_high_po w=1.41 l=10.32  ; about 2.65 kOhm, 1.41 um so that the pair's resistors lose no matching area
+XRsb TAIL SB VSS sky130_fd_pr__res_high_po w=1.41 l=10.32  ; about 2.65 kOhm, 1.41 um so that the pair's resistors lose no matching area
 * Eight W = 20 um fingers a side, wide for a low Vsg at ss_cold
 XPa1 D1 INN SA TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPa2 D1 INN SA TAIL sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -70,8 +70,15 @@ XN6_5 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 XN6_6 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Compensation
-XRz N1 NZ VSS sky130_fd_pr__res_high_po w=1 l=12  ; about 4.3 kOhm, zero placed for the 7 pF reset load
+XRz N1 NZ VSS sky130_fd_pr__res_high_po w=1.41 l=17.37  ; about 4.3 kOhm, zero placed for the 7 pF reset load
 XCc NZ OUT sky130_fd_pr__cap_mim_m3_1 w=25.3 l=25.3  ; about 1.3 pF, bottom plate on OUT
+
+* Power-down
+* IBIAS at VDD turns off the diode, the loads and the tail, and N1 at VSS turns off the second stage.
+XNpd_inv PD_B PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum inverter
+XPpd_inv PD_B PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum inverter
+XPpd_ibias IBIAS PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum size for little load on IBIAS, still above the bias's 10 uA sink until the bias stops
+XNpd_n1 N1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum size, well under 1 fF on N1, still far above the first stage's 20 uA
 
 * Estimated wire loads
 Cw_inpf INPF VSS 10f

@@ -2,9 +2,10 @@
 
 .subckt jarcap_switches VDD VSS VREFP VREFN VCM S F OUT B7 B6 B5 B4 B3 B2 B1 B0 PH1E PH1 PH2
 + SELP7 SELP6 SELP5 SELP4 SELP3 SELP2 SELP1 SELP0
-+ SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0
++ SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0 PD
 
 * Ramp bias on VREFN
+* The string keeps running in power-down, because vb on its 7 pF would take about 6 us to recover after a long sleep.
 * Eight segments, about 3.8 MOhm for 0.22 uA
 Xbias_r1 VDD bias_r1 VSS sky130_fd_pr__res_high_po w=0.35 l=480
 Xbias_r2 bias_r1 bias_r2 VSS sky130_fd_pr__res_high_po w=0.35 l=480
@@ -44,6 +45,10 @@ Xph2_inv_p ph2_b PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 Cw_s S VSS 5f $ estimated wire load
 Cw_f F VSS 10f $ estimated wire load
 Cw_out OUT VSS 10f $ estimated wire load
+
+* Power-down tie
+* The sequencer holds reset in power-down, so S follows OUT to VCM through the reset switch.
+Xpd_out OUT PD VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, about 3 kOhm at VCM; off, its gate sits 0.3 V under VCM, so OUT leaks only pA
 
 * Bit 7, 128 units
 Xp7_tg_p B7 selp7_b VREFP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Ron about 1.2 kOhm at ss_cold, 1.4 ns on 128 units

@@ -4,10 +4,12 @@ Jarcap bias and op-amp supply currents
 * Bias and op-amp on separate supplies, op-amp as a follower at VCM with its next stage
 Vdd_bias vdd_bias 0 {vdd}
 Vdd_amp vdd_amp 0 {vdd}
+Vbuf vbuf 0 {vdd}
 Xrefs vrefp vrefn vcm jarcap_refs
-Xbias vdd_bias 0 ibias jarcap_bias
+Xb_pd 0 0 0 vbuf vbuf pd sky130_fd_sc_hd__buf_2
+Xbias vdd_bias 0 ibias pd jarcap_bias
 Vmeter ibias_amp ibias 0
-Xamp vdd_amp 0 vcm out out ibias_amp jarcap_opamp
+Xamp vdd_amp 0 vcm out out ibias_amp pd jarcap_opamp
 Cw_ibias ibias 0 10f
 Cnext out 0 2p
 

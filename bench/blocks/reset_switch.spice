@@ -6,10 +6,10 @@ Jarcap reset switch: on-resistance in reset and channel charge at OUT
 Xrefs_ron vrefp_ron vrefn_ron vcm_ron jarcap_refs
 Xnet_ron vdd 0 vrefp_ron vrefn_ron vcm_ron s_ron out_ron ph1e_ron ph1_ron ph2_ron
 + selp7_ron selp6_ron selp5_ron selp4_ron selp3_ron selp2_ron selp1_ron selp0_ron
-+ seln7_ron seln6_ron seln5_ron seln4_ron seln3_ron seln2_ron seln1_ron seln0_ron jarcap_dac_network
++ seln7_ron seln6_ron seln5_ron seln4_ron seln3_ron seln2_ron seln1_ron seln0_ron pd_ron jarcap_dac_network
 Xheld_ron vdd ph1e_ron ph1_ron ph2_ron
 + selp7_ron selp6_ron selp5_ron selp4_ron selp3_ron selp2_ron selp1_ron selp0_ron
-+ seln7_ron seln6_ron seln5_ron seln4_ron seln3_ron seln2_ron seln1_ron seln0_ron jarcap_held ph1e=1 ph1=1 ph2=0 code=0
++ seln7_ron seln6_ron seln5_ron seln4_ron seln3_ron seln2_ron seln1_ron seln0_ron pd_ron jarcap_held ph1e=1 ph1=1 ph2=0 code=0
 Vs_ron s_ron 0 0.3
 Vout_ron out_ron 0 0.301
 
@@ -17,7 +17,8 @@ Vout_ron out_ron 0 0.301
 .subckt jarcap_reset_core VDD ph1e_level ph1_level ph2_level PH1E S OUT
 Xrefs VREFP VREFN VCM jarcap_refs
 Xcore VDD 0 VREFP VREFN VCM S OUT PH1E PH1 PH2
-+ VDD VDD VDD VDD VDD VDD VDD VDD 0 0 0 0 0 0 0 0 jarcap_dac_core
++ VDD VDD VDD VDD VDD VDD VDD VDD 0 0 0 0 0 0 0 0 PD jarcap_dac_core
+Xb_pd 0 0 0 VDD VDD PD sky130_fd_sc_hd__buf_2
 Xb_ph1 ph1_level 0 0 VDD VDD PH1 sky130_fd_sc_hd__buf_2
 Xb_ph2 ph2_level 0 0 VDD VDD PH2 sky130_fd_sc_hd__buf_2
 Cw_ph1 PH1 0 15f

@@ -18,10 +18,10 @@ Rvcm VCM_SRC VCM 1k
 * Core, held levels on the same VDD, next stage
 Xcore VDD 0 VREFP VREFN VCM S OUT PH1E PH1 PH2
 + SELP7 SELP6 SELP5 SELP4 SELP3 SELP2 SELP1 SELP0
-+ SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0 jarcap_dac_core
++ SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0 PD jarcap_dac_core
 Xheld VDD PH1E PH1 PH2
 + SELP7 SELP6 SELP5 SELP4 SELP3 SELP2 SELP1 SELP0
-+ SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0 jarcap_held ph1e={ph1e} ph1={ph1} ph2={ph2} code={code}
++ SELN7 SELN6 SELN5 SELN4 SELN3 SELN2 SELN1 SELN0 PD jarcap_held ph1e={ph1e} ph1={ph1} ph2={ph2} code={code}
 Cnext OUT 0 2p
 
 * Hold the floating summing node so that OUT sits at VCM + vset

@@ -11,7 +11,7 @@ Itest 0 OUT dc 0 ac 1
 
 * Input filter size and the narrow size of the ramp bias chain
 Vin in 0 dc {vdd} ac 1
-Xwide in out_wide jarcap_noise_resistor w=1 l=138
+Xwide in out_wide jarcap_noise_resistor w=0.69 l=94.87
 Xnarrow in out_narrow jarcap_noise_resistor w=0.35 l=480
 
 * Temperature as a node voltage
