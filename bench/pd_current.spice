@@ -1,0 +1,29 @@
+Jarcap supply current in power-down, clocked at 1 MHz
+.include spice/jarcap_dac.spice
+.include build/flow/jarcap_seq.spice
+.include bench/harness.spice
+
+* Supplies
+Vdd vdd 0 {vdd}
+Vbuf vbuf 0 {vdd}
+
+* PD high from the start with CLK running, RST_N high and code 170
+Vclk clk_in 0 pulse({vdd} 0 500n 1n 1n 499n 1u)
+Vrst rst_in 0 {vdd}
+Vpd pd_in 0 {vdd}
+Vone one_in 0 {vdd}
+Vzero zero_in 0 0
+
+Xh vdd vbuf clk_in rst_in pd_in one_in zero_in one_in zero_in one_in zero_in one_in zero_in out jarcap_harness
+
+.control
+save i(vdd)
+tran 5n 4u
+
+* Hand the supply current to the measurement
+* The mean is taken from 2 us, because an operating point that fails falls back to a transient one and
+* leaves the first microsecond unsettled.
+let pd_supply = i(vdd)
+.endc
+.include bench/measure/pd_current.spice
+.end
