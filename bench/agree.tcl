@@ -53,11 +53,11 @@ model::main {
     # Code 0 then agrees by construction, and the other fifteen codes are the test.
     set params_path [file join $folder model_params.txt]
     model::write_params $params_path $params 0.0
-    set model_out [linearity::read [model::sweep $folder $params_path]]
+    set model_out [linearity::read [model::sweep $folder $params_path [dict get $params vrefp] [dict get $params vrefn]]]
     set v_res [expr {[lindex $transistors 0] - [lindex $model_out 0]}]
     model::write_params $params_path $params $v_res
     model::say [format "Vres %.4f mV; model over 256 codes" [expr {$v_res * 1e3}]]
-    set model_out [linearity::read [model::sweep $folder $params_path]]
+    set model_out [linearity::read [model::sweep $folder $params_path [dict get $params vrefp] [dict get $params vrefn]]]
 
     # Compare at every code
     set worst 0.0
@@ -72,4 +72,8 @@ model::main {
     puts [format "max_diff_mv = %.6g" [expr {abs($worst)}]]
     puts [format "offset_mv = %.6g" [expr {([lindex $transistors 0] - $model::vrefn) * 1e3}]]
     puts [format "v_res_mv = %.6g" [expr {$v_res * 1e3}]]
+
+    # Report the reference pins' DC input currents through their 1 kOhm sources
+    puts [format "vrefp_in_ua = %.6g" [expr {($model::vrefp - [dict get $params vrefp]) / 1e3 * 1e6}]]
+    puts [format "vrefn_in_ua = %.6g" [expr {($model::vrefn - [dict get $params vrefn]) / 1e3 * 1e6}]]
 }

@@ -14,7 +14,7 @@ model::main {
     set params_path [file join $folder model_params.txt]
     model::write_params $params_path $params 0.0
     model::say "model over 256 codes"
-    set record [model::sweep $folder $params_path]
+    set record [model::sweep $folder $params_path [dict get $params vrefp] [dict get $params vrefn]]
 
     # Report linearity, gain and offset
     if {[catch {linearity::analyse [linearity::read $record] $model::vrefp $model::vrefn} figures]} {

@@ -70,7 +70,13 @@ proc model::ngspice {folder name body} {
 proc model::measure {folder} {
     say "array charges and op-amp DC transfer at $::env(SIGNOFF_CORNER), seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : "none (nominal)"}]"
     # Tighten the tolerances, because Vd moves by tens of microvolts over the sweep
-    set log [ngspice $folder params ".option reltol=1e-6 vntol=1e-10\n.include bench/model_params.spice"]
+    # Include the kit's cells for the PD buffer, which a command bench does not get from signoff
+    set cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    set log [ngspice $folder params ".option reltol=1e-6 vntol=1e-10\n.include $cells\n.include bench/model_params.spice"]
+
+    # Take the reference pins' levels from a session of their own, with the sign-off tolerances
+    # In the tight session above, the held network needs gmin stepping at every point of the sweep.
+    append log [ngspice $folder refs ".include $cells\n.include bench/model_refs.spice"]
 
     set params [dict create]
     set vd {}
@@ -99,7 +105,7 @@ proc model::measure {folder} {
         }
     }
 
-    foreach name {c_b0 c_b1 c_b2 c_b3 c_b4 c_b5 c_b6 c_b7 c_bt c_f c_p} {
+    foreach name {c_b0 c_b1 c_b2 c_b3 c_b4 c_b5 c_b6 c_b7 c_bt c_f c_p vrefp vrefn} {
         if {![dict exists $params $name]} {
             fail "ngspice gave no $name; see [file join $folder params.log]"
         }
@@ -109,6 +115,14 @@ proc model::measure {folder} {
             fail "$name = [dict get $params $name] F is no array capacitance"
         }
     }
+    # Hold the pins' levels to within 20 mV of the sources, which only a broken network misses
+    foreach name {vrefp vrefn} {
+        variable $name
+        if {abs([dict get $params $name] - [set $name]) > 0.02} {
+            fail "$name = [dict get $params $name] V at the pin is no reference level"
+        }
+    }
+    say [format "reference pins at %.6f V and %.6f V" [dict get $params vrefp] [dict get $params vrefn]]
     if {[llength $vd] != 41} {
         fail "the op-amp sweep gave [llength $vd] points, not 41; see [file join $folder params.log]"
     }
@@ -137,9 +151,17 @@ proc model::write_params {path params v_res} {
     write_text $path "[join $lines \n]\n"
 }
 
-# Run the model over every code and return the record's path
-proc model::sweep {folder params_path} {
+# Run the model over every code, with the reference pins at the given levels, and return the record's path
+proc model::sweep {folder params_path {vrefp_pin ""} {vrefn_pin ""}} {
     variable root
+    variable vrefp
+    variable vrefn
+    if {$vrefp_pin eq ""} {
+        set vrefp_pin $vrefp
+    }
+    if {$vrefn_pin eq ""} {
+        set vrefn_pin $vrefn
+    }
     foreach tool {iverilog vvp} {
         if {[auto_execok $tool] eq ""} {
             fail "$tool is not on PATH"
@@ -155,7 +177,8 @@ proc model::sweep {folder params_path} {
             $root/rtl/jarcap_dac_model.sv $root/tb/jarcap_model_sweep.sv 2>@1} message]} {
         fail "iverilog failed: $message"
     }
-    if {[catch {exec timeout 120 vvp -n $image +jarcap_model=$params_path +record=$record 2>@1} message]} {
+    if {[catch {exec timeout 120 vvp -n $image +jarcap_model=$params_path +record=$record \
+            +vrefp=$vrefp_pin +vrefn=$vrefn_pin 2>@1} message]} {
         fail "the model sweep failed: $message"
     }
     if {[regexp -nocase -line {^.*(error|fatal).*$} $message line]} {

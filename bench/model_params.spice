@@ -11,8 +11,9 @@ Vdd_amp vdd_amp 0 {vdd}
 Vinp inp 0 0.3
 Vt vt 0 0.3
 Binn inn 0 v = v(out) - v(vt) + v(inp)
-Xamp vdd_amp 0 inp inn out ibias jarcap_opamp
-Xbias vdd_amp 0 ibias jarcap_bias
+Xb_pd 0 0 0 vdd_amp vdd_amp pd sky130_fd_sc_hd__buf_2
+Xamp vdd_amp 0 inp inn out ibias pd jarcap_opamp
+Xbias vdd_amp 0 ibias pd jarcap_bias
 Cnext out 0 2p
 
 .control

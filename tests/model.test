@@ -102,6 +102,39 @@ test model-gain-curve {parabolic gain curve: code 255 reads its integral, about 
     format %.2f $error_255
 } -result -0.93
 
+# Run the model with the reference pins at given levels
+proc run_model_refs {vrefp vrefn} {
+    set folder [file join [temporaryDirectory] model-[incr ::run_count]]
+    file mkdir $folder
+    set path [file join $folder params.txt]
+    model::write_params $path [ideal_params] 0.0
+    puts "    model run in $folder, VREFP $vrefp V, VREFN $vrefn V"
+    set volts [linearity::read [model::sweep $folder $path $vrefp $vrefn]]
+    file delete -force $folder
+    return $volts
+}
+
+test model-vrefn-level {VREFN 0.3 mV high scales the swing, and VCM alone sets code 0} -body {
+    set volts [run_model_refs 1.3 0.3003]
+    set expected_255 [expr {0.3 + 255 / 256.0 * (1.3 - 0.3003)}]
+    list [format %.9f [lindex $volts 0]] [format %.9f [lindex $volts 255]] [format %.9f [lindex $volts 128]]
+} -result [list [format %.9f 0.3] [format %.9f [expr {0.3 + 255 / 256.0 * 0.9997}]] [format %.9f [expr {0.3 + 0.5 * 0.9997}]]]
+
+test model-vrefp-level {VREFP 0.5 mV low lowers code 255 by 255/256 of it} -body {
+    set volts [run_model_refs 1.2995 0.3]
+    format %.4f [expr {([lindex $volts 255] - (0.3 + 255 / 256.0)) * 1e3}]
+} -result [format %.4f [expr {-0.5 * 255 / 256.0}]]
+
+test model-level-garbled {a reference level that is no number stops the sweep} -body {
+    set folder [file join [temporaryDirectory] model-garbled]
+    file mkdir $folder
+    set path [file join $folder params.txt]
+    model::write_params $path [ideal_params] 0.0
+    set status [catch {model::sweep $folder $path 1.3 0.3volt} message]
+    file delete -force $folder
+    list $status [string match "*not a number*" $message]
+} -result {1 1}
+
 test model-unknown-parameter {a parameter file with an unknown name is refused} -body {
     set folder [file join [temporaryDirectory] model-bad]
     file mkdir $folder
