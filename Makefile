@@ -83,39 +83,41 @@ test: $(ROUTED_NETLIST) $(ARRAY_GDS) tcltests | check-tools
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Runs outside CI, recorded in doc/crossings.md and doc/mismatch.md (EXTRA_OUT=DIR moves their folders)
+# EXTRA_JOBS sets how many runs go at once, one ngspice thread each.
 EXTRA_DIR = $(or $(EXTRA_OUT),build/extra)
+EXTRA_JOBS ?= 2
 .PHONY: crossings mismatch blocks noise plots
 
 # Run the short benches once at each crossing
 crossings: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
-	set -o pipefail; signoff sim bench/extra/crossings.toml pm startup settle seq_gaps \
+	set -o pipefail; signoff sim bench/extra/crossings.toml pm startup settle seq_gaps wake pd_current \
 	  --corner ss_hot,ff_cold,ff_hot_low,ss_rc_low,ss_rc_low_fast,ff_rc_high,ff_rc_high_slow \
-	  -j 2 --out $(EXTRA_DIR)/crossings 2>&1 | tee $(EXTRA_DIR)/crossings.log
+	  -j $(EXTRA_JOBS) --out $(EXTRA_DIR)/crossings 2>&1 | tee $(EXTRA_DIR)/crossings.log
 
 # Run settle, pm and psrr with 20 seeds at their worst corners
 mismatch: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
 	set -o pipefail; signoff sim bench/extra/mismatch.toml settle pm psrr \
-	  -j 2 --out $(EXTRA_DIR)/mismatch 2>&1 | tee $(EXTRA_DIR)/mismatch.log
+	  -j $(EXTRA_JOBS) --out $(EXTRA_DIR)/mismatch 2>&1 | tee $(EXTRA_DIR)/mismatch.log
 
 # Run the block decks of the reset switch and the supply currents
 blocks: $(ARRAY_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
-	set -o pipefail; signoff sim bench/extra/blocks.toml reset_switch block_current \
-	  -j 2 --out $(EXTRA_DIR)/blocks 2>&1 | tee $(EXTRA_DIR)/blocks.log
+	set -o pipefail; signoff sim bench/extra/blocks.toml reset_switch block_current power_down power_down_drift \
+	  -j $(EXTRA_JOBS) --out $(EXTRA_DIR)/blocks 2>&1 | tee $(EXTRA_DIR)/blocks.log
 
 # Estimate the output noise, after checking that the kit's poly resistors make thermal noise
 noise: $(ARRAY_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
 	set -o pipefail; signoff sim bench/extra/noise.toml noise_resistor noise_dac --corner tt,ss_cold,ff_hot \
-	  -j 2 --out $(EXTRA_DIR)/noise 2>&1 | tee $(EXTRA_DIR)/noise.log
+	  -j $(EXTRA_JOBS) --out $(EXTRA_DIR)/noise 2>&1 | tee $(EXTRA_DIR)/noise.log
 
 # Draw the datasheet curves from fresh runs at tt: the model's worst seed, settling, loop gain and PSRR
 PLOT_RUNS = $(EXTRA_DIR)/plots
 plots: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
-	signoff sim signoff/jarcap.toml model settle pm psrr --corner tt -j 2 --out $(PLOT_RUNS)
+	signoff sim signoff/jarcap.toml model settle pm psrr --corner tt -j $(EXTRA_JOBS) --out $(PLOT_RUNS)
 	worst=$$(tclsh doc/plots/worst.tcl $(PLOT_RUNS)/spec/values.csv dnl) && \
 	  tclsh doc/plots/linearity.tcl $(PLOT_RUNS)/spec/model/$$worst/model_codes.txt "model, worst of 20 seeds at tt"
 	tclsh doc/plots/settle.tcl $(PLOT_RUNS)/spec/settle/tt "tt, extracted array, transistors"

@@ -4,11 +4,27 @@
 package require cmdline
 
 set options {
-    {runs.arg "build/signoff/jarcap build/signoff/jarcap_array" "run folders of signoff runs, one for each configuration"}
+    {runs.arg "" "run folders of signoff runs, one for each configuration; empty for every configuration in -configs"}
+    {configs.arg "signoff" "folder of the sign-off configurations, each NAME.toml but the limits files"}
+    {build.arg "build/signoff" "folder that holds the run folder of each configuration, named as the configuration"}
     {out.arg "" "markdown document to write; the table alone goes to standard output when empty"}
     {origin.arg "" "sentence naming the run that made the folders, for the document"}
 }
-array set opt [cmdline::getoptions argv $options "cpu_table.tcl ?-runs DIRS? ?-out FILE? ?-origin TEXT?"]
+array set opt [cmdline::getoptions argv $options "cpu_table.tcl ?-runs DIRS? ?-configs DIR? ?-build DIR? ?-out FILE? ?-origin TEXT?"]
+
+# Take one run folder for every configuration, so that none is left out of the total
+if {$opt(runs) eq ""} {
+    set configs [lsort [glob -nocomplain -type f [file join $opt(configs) *.toml]]]
+    foreach config $configs {
+        if {![string match *.limits.toml $config]} {
+            lappend opt(runs) [file join $opt(build) [file rootname [file tail $config]]]
+        }
+    }
+    if {$opt(runs) eq ""} {
+        puts stderr "cpu_table: no configuration in $opt(configs)"
+        exit 1
+    }
+}
 
 # Time one run from its command file to the last write of its log. A deck run keeps run.log.cmd and run.log, and a
 # command bench (model, agree, logic, flow) keeps command.log.cmd and command.log.
@@ -28,7 +44,7 @@ proc run_seconds {folder} {
     if {![file exists $log]} {
         error "cpu_table: $log is missing"
     }
-    return [expr {[file mtime $log] - [file mtime $command]}]
+    return [list [file mtime $command] [file mtime $log]]
 }
 
 # Collect every run folder, of the rows and of the planted faults
@@ -53,7 +69,14 @@ foreach runs $opt(runs) {
         if {$at >= 0} {
             set bench "$config fault [lindex $parts [expr {$at + 1}]]: [file tail [file dirname $folder]]"
         }
-        lappend seconds($bench) [run_seconds $folder]
+        lassign [run_seconds $folder] start end
+        lappend seconds($bench) [expr {$end - $start}]
+        if {![info exists first($config)] || $start < $first($config)} {
+            set first($config) $start
+        }
+        if {![info exists last($config)] || $end > $last($config)} {
+            set last($config) $end
+        }
     }
 }
 
@@ -74,6 +97,18 @@ lappend lines "| all | $count | | $total |"
 lappend lines ""
 lappend lines [format "Total: %.1f CPU-minutes in %d runs." [expr {$total / 60.0}] $count]
 
+# Add the wall-clock spans of the configurations, which run one after another
+# A span runs from the first command file to the last log of the configuration's runs.
+set wall 0
+set spans {}
+foreach config [lsort [array names first]] {
+    set span [expr {$last($config) - $first($config)}]
+    incr wall $span
+    lappend spans [format "%s %.1f" $config [expr {$span / 60.0}]]
+}
+lappend lines [format "Wall-clock: %.1f minutes of runs, the sum over the configurations (%s)." \
+    [expr {$wall / 60.0}] [join $spans {, }]]
+
 if {$opt(out) eq ""} {
     puts [join $lines \n]
     exit 0
@@ -90,8 +125,9 @@ if {$opt(origin) ne ""} {
 lappend head "Each run is one ngspice process on one thread, or one command bench that runs its tools one after another, timed"
 lappend head "from its command file to the last write of its log, so a figure is wall-clock time and an upper bound on its CPU"
 lappend head "time. Extraction, the DRC and LVS tools, and the build of the sequencer and the array before the sign-off runs are"
-lappend head "not counted. The limit is 160 CPU-minutes for the whole run. The same table is printed at the end of every"
-lappend head "`make test`."
+lappend head "not counted. The wall-clock line adds, for each configuration, the span from its first run to the end of its"
+lappend head "last, because the configurations run one after another. The limits are 160 CPU-minutes and 30 minutes of"
+lappend head "wall-clock time for the whole CI run. The same table is printed at the end of every `make test`."
 lappend head ""
 set channel [open $opt(out) w]
 puts $channel [join [concat $head $lines] \n]
