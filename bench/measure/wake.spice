@@ -18,6 +18,8 @@ let clk_high = wake_clk gt half
 let clk_rises = clk_high[1, points - 1] * (1 - clk_high[0, points - 2])
 let clk_falls = clk_high[0, points - 2] * (1 - clk_high[1, points - 1])
 
+* Count edges as the mean of a 0/1 vector times its length, rounded, because the product carries rounding error
+
 * Time PD rising and then falling at the DAC pin
 * Every edge and sample is preset to an impossible value, because a failed meas keeps its old value.
 let tpd_rise = -1
@@ -40,7 +42,7 @@ if tph2 < 0
   echo "wake: PH2 never rises after PD falls"
   quit 1
 end
-let falls_before = mean(clk_falls * (later le tph2)) * (points - 1)
+let falls_before = floor(mean(clk_falls * (later le tph2)) * (points - 1) + 0.5)
 let tamp = -1
 if falls_before >= 1
   meas tran tamp when wake_clk=$&half fall=$&falls_before
@@ -49,7 +51,7 @@ if (tamp <= tpd) | (tph2 - tamp > 100n)
   echo "wake: PH2 rises after PD falls at no falling CLK edge"
   quit 1
 end
-let wake_edges = mean(clk_rises * (later gt tpd) * (later lt tamp)) * (points - 1)
+let wake_edges = floor(mean(clk_rises * (later gt tpd) * (later lt tamp)) * (points - 1) + 0.5)
 if wake_edges < 4
   echo "wake: amplify starts after $&wake_edges rising CLK edges of the wake count"
   quit 1
@@ -89,7 +91,7 @@ end
 * Take the final bias current from the reset phase before the first amplify
 * Samples from 2 ns before each CLK edge to 20 ns after it are left out, because the logic draws its edge
 * currents from the same supply.
-let rises_before = mean(clk_rises * (later lt tamp)) * (points - 1)
+let rises_before = floor(mean(clk_rises * (later lt tamp)) * (points - 1) + 0.5)
 let treset = -1
 meas tran treset when wake_clk=$&half rise=$&rises_before
 let final_from = treset + 20n
@@ -110,8 +112,8 @@ end
 
 * Leave out the CLK edges between PD falling and the first amplify
 let keep = (time ge tpd) * (time le final_to)
-let crossings = mean((clk_rises + clk_falls) * (later lt tamp)) * (points - 1)
-let edge = mean((clk_rises + clk_falls) * (later lt tpd - 20n)) * (points - 1) + 1
+let crossings = floor(mean((clk_rises + clk_falls) * (later lt tamp)) * (points - 1) + 0.5)
+let edge = floor(mean((clk_rises + clk_falls) * (later lt tpd - 20n)) * (points - 1) + 0.5) + 1
 while edge <= crossings
   let tedge = -1
   meas tran tedge when wake_clk=$&half cross=$&edge
