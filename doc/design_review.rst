@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had no part in it and who worked concrete cases by
 hand. The table keeps each finding, its fix and the test or run that covers it. A second reading of the plan added
 the cases R1 to R4 below it, and a reading of the landed schematic design with its waveforms added DR10 to DR16.
+A third reading, of the plan for power-down, the drawn op-amp, bias and switches and the assembled macro, added
+DR17 to DR24. DR22 and DR23 come from one operating point each, and the others of that reading are estimates.
 The figures in the failing-case column are the readers' hand estimates, not results of a run, except in DR10 and
 DR11, which come from runs of the schematic benches. The runs that cover each case are named in the last column, and
 their figures are in the README and doc/datasheet.md.
@@ -162,3 +164,69 @@ their figures are in the README and doc/datasheet.md.
      - flow bench (flow/flow.tcl): keeps the delay cells dont_touch and fails on a lost or resized one; seq_gaps on
        the routed netlist at every corner (row phase_gap) and at the crossings (doc/crossings.md). The flow's README
        says that the gaps are left to seq_gaps.
+   * - DR17
+     - Once the bias is drawn and simulated extracted, the start-up fault that patches spice/jarcap_bias.spice no
+       longer changes what is simulated, so startup_1us passes under the fault and the fault is not caught. A deck
+       that probes an inner net of a drawn block voids its run under a layout fault unless that net is labelled.
+     - serious
+     - When the bias is drawn, the start-up fault moves to the bias's layout script with the layout built again,
+       and the bias labels VN and VP on metal.
+     - Not built yet: the bias is not drawn, so the fault still patches the schematic (tests/faults/startup_open.patch,
+       caught by startup_1us). Listed in signoff/pending under the drawn blocks.
+   * - DR18
+     - A macro configuration that lists no cell checks nothing: DRC, LVS and extraction read N/A, the verdict still
+       passes, and function would run the included schematics. Without a locked limits file of its name the lock
+       check fails.
+     - serious
+     - The assembled macro is the only cell of its own configuration, with the assembled GDS as its layout and a top
+       netlist of the blocks and the routed sequencer as its schematic, under a locked jarcap_macro.limits.toml.
+     - Not built yet: the macro is not assembled. Listed in signoff/pending.
+   * - DR19
+     - A wake run at three corners, the block configurations, the ramp sources drawn as separate devices and the
+       macro would take CI to 170 to 200 CPU-minutes and past 30 minutes, and the CPU table read only two
+       configurations.
+     - serious
+     - Every addition is budgeted, the wake run covers PD entry in amplify and the wake in one run per corner, and
+       the CPU table counts every configuration in signoff/ and adds their wall-clock spans.
+     - CPU table of the final CI run (doc/cpu_time.md), from tools/cpu_table.tcl, which reads one run folder for
+       every configuration in signoff/ and prints the wall-clock sum (tests/cpu_table.test).
+   * - DR20
+     - The kit's Magic generator draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. The op-amp's Rf, Rsa,
+       Rsb and Rz were written at w = 1, so a drawing at 1.41 um would be 29 % low, fail LVS on size and cost about
+       4 deg of reset phase margin.
+     - moderate
+     - Every res_high_po is written at a width that the generator draws, with its length scaled to keep its value.
+     - pm, settle, psrr and code128 in CI on the changed schematic; the resistances before and after are in
+       doc/design_notes.md.
+   * - DR21
+     - Power-down pulls nets inside the op-amp and the bias, so adding it after those blocks are drawn would change
+       their ports and layouts and void their LVS.
+     - moderate
+     - The power-down devices and ports are in the schematics before the blocks are drawn.
+     - wake and pd_current on the schematic in CI (rows wake_error and pd_current); LVS of the drawn blocks when they
+       are drawn.
+   * - DR22
+     - The model sat above the transistors by up to 0.30 mV at ff_hot, growing with the code, because the ramp bias
+       returns its current into VREFN through the 1 kOhm source and lifts the pin by 0.15 to 0.31 mV.
+     - moderate
+     - The model takes VREFP and VREFN as the pins' DC levels at the corner, from an operating point of the network
+       held in amplify in the model bench's own ngspice run (bench/model_refs.spice). The datasheet gives the pins'
+       input currents.
+     - agree at every corner (row model_agreement), which also prints the pins' input currents.
+   * - DR23
+     - With PD high as first planned, the ramp bias string and the start-up pull-up stack still conduct, about
+       0.8 uA at tt, with little margin under 1 uA.
+     - moderate
+     - The start-up stack is cut by a series PMOS in power-down. The ramp bias stays on (DR24), and the sequencer
+       stops its flops' clock, so a running CLK costs no current.
+     - pd_current at tt (row pd_current) and at ff_hot (printed), with its known-answer tests in
+       tests/measure_pd_current.test.
+   * - DR24
+     - Cutting the ramp bias in power-down lets vb sag on its 7 pF by about 0.25 V after 1 ms of sleep, and it takes
+       about 6 us to recover on wake with the ramp current far low, so the first amplifies after a long sleep leave
+       the ones short of VREFN while a bench with 2 us of PD sees nothing.
+     - serious
+     - The ramp bias keeps running in power-down (about 0.2 uA at tt). Every node that power-down leaves to drift is
+       shown not to decide the first amplify after wake.
+     - wake at every corner (row wake_error, code 255) and pd_current; the drifting nodes and why none decides the
+       first amplify are in doc/design_notes.md.

@@ -13,9 +13,9 @@ parasitic error.
 ## Block diagram
 
 ```
- VREFP 1.3 V, VREFN 0.3 V, VCM 0.3 V (each through 1 kOhm)     CLK 1 MHz, RST_N, D7..D0
+ VREFP 1.3 V, VREFN 0.3 V, VCM 0.3 V (each through 1 kOhm)     CLK 1 MHz, RST_N, PD, D7..D0
         |                                                          |
-        |                                   jarcap_seq: code register (CLK fall), PH1E PH1 PH2,
+        |                                   jarcap_seq: code register (CLK fall), wake count, PH1E PH1 PH2,
         |                                   PH2D, SELP7..0, SELN7..0 (sky130_fd_sc_hd)
         |                                                          |
  jarcap_switches: VREFP gates, slope-limited VREFN drivers, reset switch S-OUT (PH1E),
@@ -23,7 +23,7 @@ parasitic error.
         | B7..B0                       | S                      | F
  jarcap_array: 255 binary units + 1 terminating unit (BT = VREFP) + C_F of 256 units, dummies
                                        | S = INN
- VCM -> 50 kOhm / 1 pF -> INP   jarcap_opamp (two-stage Miller) ---> OUT ---> 2 pF next stage
+ VCM -> 45 kOhm / 1 pF -> INP   jarcap_opamp (two-stage Miller) ---> OUT ---> 2 pF next stage
                                        ^ IBIAS
                                 jarcap_bias (beta multiplier, start-up)
 ```
@@ -105,11 +105,14 @@ the layout fault (tests/faults/array_bit_swap.patch, which draws two B2 units on
 | VCM | input | summing-node common mode, 0.3 V, equal to VREFN |
 | CLK | input | 1 MHz, reset phase while high, amplify while low |
 | RST_N | input | low: reset phase held with code 0, so OUT = VCM |
+| PD | input | high: powered down, asynchronously to CLK, with OUT tied to VCM; after PD falls, amplify waits four rising CLK edges (the wake count) |
 | D7..D0 | input | code, captured on the falling edge of CLK. Change D on the rising edge. Over its whole slew range at ss, 1.60 V, -40 C, the code flop's Liberty asks at most 3.0 ns of setup and 2.5 ns of hold to that edge. |
 | OUT | output | VREFN + code/256 x (VREFP - VREFN), valid at the end of amplify, into 2 pF |
 
 Amplify starts only at a falling CLK edge that follows a rising one after RST_N rises, so the first amplify phase
-is always whole.
+is always whole. After PD falls, it starts at the falling edge after the fourth rising edge, which gives the bias
+and the op-amp time to start. RST_N low ends the wake count, so hold RST_N high across PD, or keep it low for the
+wake count after PD falls. In power-down only the ramp bias on VREFN draws current (datasheet, Power-down).
 
 ## Phases
 
@@ -137,7 +140,7 @@ layout plot needs the klayout Python module ($PYTHON_EXE here), and the other pl
 | `make array` | types out spice/jarcap_array.spice again from spice/gen_array.tcl |
 | `make crossings` | runs pm, startup, settle and seq_gaps once at each crossing corner, outside CI (doc/crossings.md) |
 | `make mismatch` | runs settle, pm and psrr with 20 seeds at their worst corners, outside CI (doc/mismatch.md) |
-| `make blocks` | runs the reset switch and supply current decks of the blocks at the three corners, outside CI |
+| `make blocks` | runs the reset switch, supply current and power-down decks of the blocks at the three corners, outside CI |
 | `make noise` | checks the poly resistors' thermal noise and estimates OUT's noise with .noise at the three corners, outside CI |
 | `make plots` | runs the model, settle, pm and psrr at tt and redraws the datasheet curves in doc/, outside CI |
 

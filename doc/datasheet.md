@@ -10,7 +10,7 @@ of 1.62 to 1.98 V over -40 to 125 C on the kit's 1.8 V devices, and draws about 
 Jarcap is an offset-compensated, parasitic-insensitive charge-scaling stage. A binary array of MIM units (bits of
 128 down to 1 unit, and one terminating unit BT held at VREFP) has its top plates on the summing node S, which is
 the op-amp's inverting input. The feedback capacitor C_F is built from 256 of the same units, so it equals the whole
-array. The op-amp's non-inverting input takes VCM through an on-chip 50 kOhm and 1 pF low-pass.
+array. The op-amp's non-inverting input takes VCM through an on-chip 45 kOhm and 1 pF low-pass.
 
 Each clock has two phases. Reset runs while CLK is high and amplify while it is low.
 
@@ -51,6 +51,7 @@ and take a code-dependent charge. The ramp keeps S above 50 mV: in the settle be
 | VCM | input | summing-node common mode, 0.3 V, equal to VREFN, through 1 kOhm |
 | CLK | input | 1 MHz, 50 % duty. High: reset. Low: amplify |
 | RST_N | input | low holds the reset phase with code 0, so OUT = VCM |
+| PD | input | high powers the DAC down, asynchronously to CLK; OUT is then tied to VCM |
 | D7..D0 | input | code, captured on the falling edge of CLK |
 | OUT | output | VREFN + code/256 x (VREFP - VREFN), valid at the end of amplify, into a 2 pF load |
 
@@ -59,6 +60,48 @@ most 3.0 ns of setup and 2.5 ns of hold to the falling edge. The routed sequence
 200 ns of the rising edge, at the flow's slow and fast corners with a 5 % derate, and its slacks are in the
 performance table. After RST_N rises, amplify starts only at a falling
 CLK edge that follows a rising one, so the first amplify phase is always whole.
+
+## Power-down
+
+PD (active high) is meant for the power manager's sleep control and needs no relation to CLK. While PD is high
+the sequencer holds the reset phase with code 0 and every SELN low, and it holds its flops' clock, so a running CLK
+costs no current. The bias pulls its mirror gates to the rails and cuts its start-up branch, the op-amp's bias line
+goes to VDD and its second-stage gate to VSS, and an NMOS ties OUT to VCM, the code-0 level, so OUT never floats. Only
+the ramp bias on VREFN keeps running (about 0.2 uA at tt), so that its 7 pF decoupling node needs no recharge on
+wake. Entering power-down in the middle of amplify is safe, because the next reset rebuilds the charge on C_F.
+
+After PD falls, the sequencer holds reset for four rising CLK edges (the wake count) and starts amplify at the next
+falling edge, so the first amplify after a sleep is whole. The first stage of the count takes PD's release, so a
+release close to a rising edge can add one clock. The bias restarts as it does from a supply ramp, and the op-amp
+settles in the reset phases of the count. Hold RST_N high across PD, or keep it low for at least the wake count
+after PD falls: RST_N low sets the count to its end, so that a reset alone always leaves the sequencer in a known
+state, and a reset that overlaps the count ends it.
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| supply current with PD high, CLK running | PDCUR_TT | - | PDCUR_FF | pd_current, extracted |
+| bias current within 2 % after PD falls | WBIAS_TT | WBIAS_SS | WBIAS_FF | wake, extracted |
+| time from then to the first amplify (row at least 1 us) | WMARG_TT | WMARG_SS | WMARG_FF | wake, extracted |
+| error at the end of the first amplify after the wake count, code 255 (row within 0.5 LSB) | WERR_TT | WERR_SS | WERR_FF | wake, extracted |
+
+The figures come from the CI run named under Performance. In the wake bench PD rises in the middle of an amplify
+phase at code 255, stays high for 2.1 us and falls 150 ns before a rising CLK edge, which gives the shortest wake
+count, 3.65 us to the first amplify. A sleep of milliseconds lets the inner nodes that power-down leaves floating
+drift by leakage, and doc/design_notes.md (Power-down) shows, from runs that start the sleep with those nodes at
+either rail, that the bias restarts within 0.4 us at every corner, so none of them decides the first amplify.
+
+## Reference inputs
+
+The ramp bias draws its current from VDD and returns it into VREFN, so the DAC drives current out of the VREFN pin
+and VREFN sits above its source by that current times the source impedance. VREFP and VCM draw only leakage.
+
+| pin | DC input current, tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| VREFP | VPIN_TT | VPIN_SS | VPIN_FF | agree, extracted |
+| VREFN | VNIN_TT | VNIN_SS | VNIN_FF | agree, extracted |
+
+The model takes both pins at their DC levels, so the VREFN shift, which scales every code by (VREFP - VREFN), is in
+its figures (DR22 in doc/design_review.rst).
 
 ## Operating conditions
 

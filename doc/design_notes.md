@@ -124,6 +124,54 @@ asynchronous RST_N reaches it. Each stage of that chain is now ANDed with the ch
 clears at once when PH2 rises and can only deliver a fall that PH2 has really held. The logic bench then reads 0
 failures. The other chains feed gates that amp already holds off, so a stale level in them reaches no pin.
 
+## Power-down
+
+**Wake register with no reset.** The first wake count was a shift register that only PD cleared. With PD held low
+its state after power-up was left to the operating point. In seq_gaps at tt ngspice left it at zero, so amplify came
+three clocks late and the bench stopped on a missing phase, and the Icarus reset test saw unknown outputs after a
+short reset with no clock edge. RST_N low now fills the register, so a reset alone leaves every flop known and
+RST_N behaves as before. A reset that overlaps the count ends it, so RST_N must not be released before the wake
+count has passed (datasheet, Power-down). The stages are kit dfbbp_1 flops, because read_slang cannot infer a flop
+with both a set and a clear.
+
+**Isolation cell from abc.** abc mapped RST_N & ~PD to sky130_fd_sc_hd__lpflow_isobufsrc_1, a power-gating isolation
+cell. Synthesis now keeps every lpflow cell out (`-dont_use sky130_fd_sc_hd__lpflow_*` for dfflibmap and abc), as
+the flow's own platform does, and the gate is an ordinary nor2b_1.
+
+**Code clear against the gated clock.** With the code register clocked through clock_gate (0.75 ns at ss), the
+release of its clear, taken straight from PH1, missed the flop's removal time by 0.58 ns at the flow's slow corner and
+0.07 ns at the fast one. A larger OR gate did not help. The clear is now taken after the PH1 delay chain, which gives
+6.2 ns and 2.4 ns of removal slack.
+
+**Routed netlist ports.** The first build with PD wrote no routed SPICE netlist, because flow/routed_netlist.tcl
+passed the old port list and the netlist writer refuses a mismatch. It now lists PD.
+
+**Simulator stop at PD entry.** Raising PD in the first 150 ns of amplify stopped ngspice with "Timestep too small"
+at the bias's node NR. The VN pull-down at L = 0.15 um pulled VN down so fast that Nm2's gate capacitance kicked NR
+to -0.12 V, where the kit's res_generic_nd stops converging (a 10 kOhm pull of that resistor below ground alone stops
+it too). At L = 1 um the dip is -0.04 V, and PD entry at ten points in the first 1 us of amplify runs at all three
+corners (bench/blocks/power_down.spice, schematic).
+
+**Nodes left to drift (DR24).** In power-down the ramp bias keeps vb biased, and VP, VN, SU, IBIAS, N1, OUT, S and F
+are held. The nodes left floating are VC, N1S, N2S and OC in the bias and TAIL, TAILM, SA, SB and D1 in the op-amp,
+which leakage moves over a sleep of milliseconds. bench/blocks/power_down_drift.spice starts a sleep with all of them
+at VSS in one run and at VDD in another, and releases PD after 2 us (`make blocks`, schematic bias, op-amp and
+switches). The bias current is within 2 % of its final value 0.25, 0.36 and 0.19 us after PD falls at tt, ss_cold
+and ff_hot from either rail, and OUT in reset 3.65 us after PD falls (the earliest start of the first amplify) equals
+OUT at 8 us to 1 uV. The wake count therefore ends long after the last trace of the drift is gone, and the first
+amplify is decided by the reset that precedes it, which the wake bench measures.
+
+**Resistors at drawable widths (DR20).** The op-amp's res_high_po devices were rewritten at widths that the kit's
+generator draws, each length scaled to keep its value at tt (one `op` of each kit resistor through the tt models):
+Rf from w = 1, l = 138 (45.206 kOhm) to w = 0.69, l = 94.87 (45.207 kOhm), Rsa and Rsb from w = 1, l = 7 (2653.5 Ohm)
+to w = 1.41, l = 10.32 (2654.7 Ohm), and Rz from w = 1, l = 12 (4277.6 Ohm) to w = 1.41, l = 17.37 (4278.3 Ohm). At
+ss_cold and ff_hot the new sizes stay within 0.5 % of the old. With the power-down devices also in place, single runs
+at each corner (`signoff sim signoff/jarcap.toml BENCH`, extracted array) moved pm_reset from 68.85, 72.47 and 63.78
+deg to 68.83, 72.51 and 63.70 deg, psrr_1m_db from 50.86, 47.63 and 51.85 dB to 50.85, 47.63 and 51.83 dB, and
+t_settle_ns at tt from 187.0 to 187.4 ns. code128 without mismatch at tt read 0.3742 mV before and 0.3741 mV after.
+Rf was 45 kOhm before and after, not the 50 kOhm that the plan names, and the low-pass stays near 3.5 MHz with its
+1 pF.
+
 ## Benches
 
 **Loop-gain sign.** The first pm deck negated the return ratio of the Tian probe and printed 252 deg. The return
