@@ -156,10 +156,30 @@ corners (bench/blocks/power_down.spice, schematic).
 are held. The nodes left floating are VC, N1S, N2S and OC in the bias and TAIL, TAILM, SA, SB and D1 in the op-amp,
 which leakage moves over a sleep of milliseconds. bench/blocks/power_down_drift.spice starts a sleep with all of them
 at VSS in one run and at VDD in another, and releases PD after 2 us (`make blocks`, schematic bias, op-amp and
-switches). The bias current is within 2 % of its final value 0.25, 0.36 and 0.19 us after PD falls at tt, ss_cold
-and ff_hot from either rail, and OUT in reset 3.65 us after PD falls (the earliest start of the first amplify) equals
+switches). The bias current is within 2 % of its final value 0.25, 0.37 and 0.19 us after PD falls at tt, ss_cold
+and ff_hot from either rail (`make blocks` of 2026-12-25, with the sign-off options of the final design), and OUT in reset 3.65 us after PD falls (the earliest start of the first amplify) equals
 OUT at 8 us to 1 uV. The wake count therefore ends long after the last trace of the drift is gone, and the first
 amplify is decided by the reset that precedes it, which the wake bench measures.
+
+**Operating point at ss_cold.** With the wake register's set-and-clear flops held in set by RST_N, the operating
+point of the whole DAC at ss_cold failed gmin and source stepping and fell back to a transient one, which ngspice
+does without a word. That left the ramp bias's vb 50 mV under its DC level of 0.993 V, and vb, on 7 pF behind
+3.8 MOhm, was still rising 3 us into the run. The small bits then ramped at a fifth of their current, so codes 1 and
+2 read 0.72 and 1.15 mV low in agree at ss_cold (row model_agreement, 1.15 mV). The same operating point converges
+with RST_N high at the start, or with a 1 TOhm shunt on every node (`rshunt=1e12`). The shunt alone then made the
+settle deck's operating point at ss_cold fall back instead, which left vb low there and read 411 ns against 291 ns.
+The sign-off options in signoff/jarcap.toml now hold both the shunt and a higher iteration limit for the operating
+point (`itl1=1000`), and with them both decks converge without stepping. The shunt adds 1 pA per volt to each node,
+against the 0.2 uA ramp string and the 5 pF on S (30 nV of droop on S over an amplify phase). agree then reads
+0.129 mV at ss_cold, codes 1 and 2 agree within 5 uV, and settle reads 290.8 ns. In the crossings run that followed
+and in single runs of settle, agree and function at ss_cold, two operating points still fell back: two points of the
+model's servo sweep at ss_cold, which holds no ramp bias and whose Vd curve is smooth through them, and the pm deck at
+ff 1.62 V -40 C, whose phase margins match the run before the change within 0.1 deg.
+
+**Edge counts in the wake measurement.** The wake measurement counts CLK edges as the mean of a 0/1 vector times its
+length. At ff 1.62 V -40 C that product came out just under 4, so the measurement refused a wake count of four
+edges, and at ss 1.62 V 125 C the count of edges to skip came out one short, so the CLK edge at 7 us was kept as a
+current spike and the bias read 3.15 us to settle against 0.67 us. Every count is now rounded.
 
 **Resistors at drawable widths (DR20).** The op-amp's res_high_po devices were rewritten at widths that the kit's
 generator draws, each length scaled to keep its value at tt (one `op` of each kit resistor through the tt models):
@@ -194,11 +214,19 @@ the substrate, and leaves out the op-amp's input capacitance of about 0.2 pF. C_
 gain term, (C_F + C_arr + C_p)(Vd(VOUT) - Vd(VCM)), and Vd moves by 0.2 mV over the output range at tt, so the
 omission moves OUT by less than 20 uV at code 255.
 
-**Agreement with the transistors.** The agree bench reads 0.22 mV at tt, 0.02 mV at ss_cold and 0.30 mV at ff_hot
-(`signoff sim signoff/jarcap.toml agree`, the tt run before the ss_cold and ff_hot ones, same sources). The
-difference grows about linearly with the code at each corner, with the model above the transistors (0.152 mV at
-code 128 and 0.304 mV at code 255 at ff_hot), so it is a gain term of up to 0.03 % that the model does not carry.
-Its source was not isolated. Vres, from code 0 of the same run, is
+**Agreement with the transistors (DR22).** The agree bench first read 0.22 mV at tt, 0.02 mV at ss_cold and 0.30 mV
+at ff_hot, growing about linearly with the code, with the model above the transistors. The ramp bias returns its
+current, 0.22, 0.15 and 0.30 uA at tt, ss_cold and ff_hot, into VREFN through the bench's 1 kOhm, so the pin sits that
+many hundred microvolts above 0.3 V and the ones swing by less than 1 V. The model bench now takes both pins' levels
+from an operating point of the switched network held in amplify (bench/model_refs.spice), in a session of its own
+because the network makes the tight servo sweep fall back to gmin stepping at every point (32 s a run instead of 8).
+With the pins' levels (and the 1 TOhm shunt above), agree reads 0.004 mV at tt, 0.129 mV at ss_cold and 0.001 mV at
+ff_hot (`signoff sim signoff/jarcap.toml agree`, single runs). What remains at ss_cold is again a gain term, the
+transistors 0.059 mV above the model at code 128 and 0.129 mV at code 255, and it is OUT's settling tail at the instant that agree samples. In
+the settle bench at ss_cold (same session of runs) OUT passes 1.296832 V 400 ns into amplify, reads 1.296363 V
+497 ns into it, where agree samples, and 1.296226 V from 1.5 us on, 0.137 mV lower. The model gives the settled
+value, and the tail scales with the step, so it reads as a gain term. Vres, from code 0 of
+the same run, is
 0.47 mV at ss_cold, 0.72 mV at tt and 1.05 mV at ff_hot, and it is the reset switch's channel charge as the block
 deck reads it (0.47, 0.71 and 1.05 mV).
 
