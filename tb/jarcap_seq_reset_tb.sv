@@ -24,57 +24,25 @@ module jarcap_seq_reset_tb;
     logic pd_short = 1'bx;
     logic [7:0] d_short = 8'hxx;
 
+    wire [18:0] outputs_pd_low, outputs_pd_high, outputs_short;
+
     // Reset one DAC with PD low and one with PD high, from the same inputs
-    jarcap_dac_model dut_pd_low (
-        .VDD(vdd), .VSS(vss), .VREFP(vrefp), .VREFN(vrefn), .VCM(vcm),
-        .CLK(clk), .RST_N(rst_n), .PD(pd_low),
-        .D7(d[7]), .D6(d[6]), .D5(d[5]), .D4(d[4]),
-        .D3(d[3]), .D2(d[2]), .D1(d[1]), .D0(d[0]),
-        .OUT(out_pd_low)
+    jarcap_seq_reset_dut dut_pd_low (
+        .vdd(vdd), .vss(vss), .vrefp(vrefp), .vrefn(vrefn), .vcm(vcm),
+        .clk(clk), .rst_n(rst_n), .pd(pd_low), .d(d), .out(out_pd_low), .outputs(outputs_pd_low)
     );
 
-    jarcap_dac_model dut_pd_high (
-        .VDD(vdd), .VSS(vss), .VREFP(vrefp), .VREFN(vrefn), .VCM(vcm),
-        .CLK(clk), .RST_N(rst_n), .PD(pd_high),
-        .D7(d[7]), .D6(d[6]), .D5(d[5]), .D4(d[4]),
-        .D3(d[3]), .D2(d[2]), .D1(d[1]), .D0(d[0]),
-        .OUT(out_pd_high)
+    jarcap_seq_reset_dut dut_pd_high (
+        .vdd(vdd), .vss(vss), .vrefp(vrefp), .vrefn(vrefn), .vcm(vcm),
+        .clk(clk), .rst_n(rst_n), .pd(pd_high), .d(d), .out(out_pd_high), .outputs(outputs_pd_high)
     );
 
     // Reset a third DAC with PD low for 100 ns inside one CLK high phase, so that no
     // clock edge helps the reset, with its code known from then on
-    jarcap_dac_model dut_short (
-        .VDD(vdd), .VSS(vss), .VREFP(vrefp), .VREFN(vrefn), .VCM(vcm),
-        .CLK(clk), .RST_N(rst_short_n), .PD(pd_short),
-        .D7(d_short[7]), .D6(d_short[6]), .D5(d_short[5]), .D4(d_short[4]),
-        .D3(d_short[3]), .D2(d_short[2]), .D1(d_short[1]), .D0(d_short[0]),
-        .OUT(out_short)
+    jarcap_seq_reset_dut dut_short (
+        .vdd(vdd), .vss(vss), .vrefp(vrefp), .vrefn(vrefn), .vcm(vcm),
+        .clk(clk), .rst_n(rst_short_n), .pd(pd_short), .d(d_short), .out(out_short), .outputs(outputs_short)
     );
-
-    // All 19 sequencer outputs of each, named for the report
-    wire [18:0] outputs_pd_low = {
-        dut_pd_low.seq.PH1E, dut_pd_low.seq.PH1, dut_pd_low.seq.PH2,
-        dut_pd_low.seq.SELP7, dut_pd_low.seq.SELP6, dut_pd_low.seq.SELP5, dut_pd_low.seq.SELP4,
-        dut_pd_low.seq.SELP3, dut_pd_low.seq.SELP2, dut_pd_low.seq.SELP1, dut_pd_low.seq.SELP0,
-        dut_pd_low.seq.SELN7, dut_pd_low.seq.SELN6, dut_pd_low.seq.SELN5, dut_pd_low.seq.SELN4,
-        dut_pd_low.seq.SELN3, dut_pd_low.seq.SELN2, dut_pd_low.seq.SELN1, dut_pd_low.seq.SELN0
-    };
-
-    wire [18:0] outputs_pd_high = {
-        dut_pd_high.seq.PH1E, dut_pd_high.seq.PH1, dut_pd_high.seq.PH2,
-        dut_pd_high.seq.SELP7, dut_pd_high.seq.SELP6, dut_pd_high.seq.SELP5, dut_pd_high.seq.SELP4,
-        dut_pd_high.seq.SELP3, dut_pd_high.seq.SELP2, dut_pd_high.seq.SELP1, dut_pd_high.seq.SELP0,
-        dut_pd_high.seq.SELN7, dut_pd_high.seq.SELN6, dut_pd_high.seq.SELN5, dut_pd_high.seq.SELN4,
-        dut_pd_high.seq.SELN3, dut_pd_high.seq.SELN2, dut_pd_high.seq.SELN1, dut_pd_high.seq.SELN0
-    };
-
-    wire [18:0] outputs_short = {
-        dut_short.seq.PH1E, dut_short.seq.PH1, dut_short.seq.PH2,
-        dut_short.seq.SELP7, dut_short.seq.SELP6, dut_short.seq.SELP5, dut_short.seq.SELP4,
-        dut_short.seq.SELP3, dut_short.seq.SELP2, dut_short.seq.SELP1, dut_short.seq.SELP0,
-        dut_short.seq.SELN7, dut_short.seq.SELN6, dut_short.seq.SELN5, dut_short.seq.SELN4,
-        dut_short.seq.SELN3, dut_short.seq.SELN2, dut_short.seq.SELN1, dut_short.seq.SELN0
-    };
 
     function automatic string output_name(input int index);
         if (index == 18) return "PH1E";
@@ -189,5 +157,38 @@ module jarcap_seq_reset_tb;
         #(TIME_LIMIT_NS);
         $fatal(1, "jarcap_seq_reset_tb: no end after %0.0f ns", TIME_LIMIT_NS);
     end
+
+endmodule
+
+// One DAC model with all 19 sequencer outputs brought out, PH1E first and SELN0 last
+module jarcap_seq_reset_dut (
+    input  real        vdd,
+    input  real        vss,
+    input  real        vrefp,
+    input  real        vrefn,
+    input  real        vcm,
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pd,
+    input  logic [7:0] d,
+    output real        out,
+    output wire [18:0] outputs
+);
+
+    jarcap_dac_model dut (
+        .VDD(vdd), .VSS(vss), .VREFP(vrefp), .VREFN(vrefn), .VCM(vcm),
+        .CLK(clk), .RST_N(rst_n), .PD(pd),
+        .D7(d[7]), .D6(d[6]), .D5(d[5]), .D4(d[4]),
+        .D3(d[3]), .D2(d[2]), .D1(d[1]), .D0(d[0]),
+        .OUT(out)
+    );
+
+    assign outputs = {
+        dut.seq.PH1E, dut.seq.PH1, dut.seq.PH2,
+        dut.seq.SELP7, dut.seq.SELP6, dut.seq.SELP5, dut.seq.SELP4,
+        dut.seq.SELP3, dut.seq.SELP2, dut.seq.SELP1, dut.seq.SELP0,
+        dut.seq.SELN7, dut.seq.SELN6, dut.seq.SELN5, dut.seq.SELN4,
+        dut.seq.SELN3, dut.seq.SELN2, dut.seq.SELN1, dut.seq.SELN0
+    };
 
 endmodule
