@@ -47,12 +47,13 @@ proc model::write_text {path text} {
 }
 
 # Run one ngspice deck in a folder, one thread, as a sign-off run would
+# The folder's .spiceinit is written here, so it repeats the optran init line of signoff/jarcap.toml.
 proc model::ngspice {folder name body} {
     variable root
     set header [run_setting SIGNOFF_HEADER]
     set netlist [run_setting SIGNOFF_NETLIST]
     write_text [file join $folder .spiceinit] \
-        "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\nsetcs sourcepath = ( \$sourcepath '$root' )\n"
+        "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\nsetcs sourcepath = ( \$sourcepath '$root' )\noptran 1 1 1 100n 200u 0\n"
     write_text [file join $folder $name.spice] \
         "Jarcap $name\n.include $header\n.include $netlist\n$body\n.end\n"
 

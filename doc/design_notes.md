@@ -171,10 +171,13 @@ settle deck's operating point at ss_cold fall back instead, which left vb low th
 The sign-off options in signoff/jarcap.toml now hold both the shunt and a higher iteration limit for the operating
 point (`itl1=1000`), and with them both decks converge without stepping. The shunt adds 1 pA per volt to each node,
 against the 0.2 uA ramp string and the 5 pF on S (30 nV of droop on S over an amplify phase). agree then reads
-0.129 mV at ss_cold, codes 1 and 2 agree within 5 uV, and settle reads 290.8 ns. In the crossings run that followed
-and in single runs of settle, agree and function at ss_cold, two operating points still fell back: two points of the
-model's servo sweep at ss_cold, which holds no ramp bias and whose Vd curve is smooth through them, and the pm deck at
-ff 1.62 V -40 C, whose phase margins match the run before the change within 0.1 deg.
+0.129 mV at ss_cold, codes 1 and 2 agree within 5 uV, and settle reads 290.8 ns. Even so, the operating points of two of the twenty mismatch seeds of settle at ss_cold
+(`make mismatch`) fell back, and seed 9 read 456 ns against the 450 ns row. A fallback cannot be ruled out for every
+seed and corner, so its harm is removed instead: the sign-off configuration sets the transient operating point to
+run for 200 us in 100 ns steps (`optran 1 1 1 100n 200u 0` in its init lines, and in the .spiceinit that the model
+and agree benches write), long enough for vb to come within 0.1 mV of its DC level. Seed 9 then reads 320.6 ns, and
+the fallback costs about 70 s of CPU in the run where it happens. The default, 10 us, is a third of vb's time
+constant.
 
 **Edge counts in the wake measurement.** The wake measurement counts CLK edges as the mean of a 0/1 vector times its
 length. At ff 1.62 V -40 C that product came out just under 4, so the measurement refused a wake count of four
