@@ -189,7 +189,9 @@ their figures are in the README and doc/datasheet.md.
      - Every addition is budgeted, the wake run covers PD entry in amplify and the wake in one run per corner, and
        the CPU table counts every configuration in signoff/ and adds their wall-clock spans.
      - CPU table of the final CI run (doc/cpu_time.md), from tools/cpu_table.tcl, which reads one run folder for
-       every configuration in signoff/ and prints the wall-clock sum (tests/cpu_table.test).
+       every configuration in signoff/ and prints the wall-clock sum (tests/cpu_table.test). That run took 159.2
+       CPU-minutes in 218 runs and 25 minutes from start to end on 8 cores, with little room left under either
+       limit.
    * - DR20
      - The kit's Magic generator draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. The op-amp's Rf, Rsa,
        Rsb and Rz were written at w = 1, so a drawing at 1.41 um would be 29 % low, fail LVS on size and cost about
@@ -212,7 +214,9 @@ their figures are in the README and doc/datasheet.md.
      - The model takes VREFP and VREFN as the pins' DC levels at the corner, from an operating point of the network
        held in amplify in the model bench's own ngspice run (bench/model_refs.spice). The datasheet gives the pins'
        input currents.
-     - agree at every corner (row model_agreement), which also prints the pins' input currents.
+     - agree at every corner (row model_agreement), which also prints the pins' input currents; 0.005, 0.129 and
+       0.001 mV at tt, ss_cold and ff_hot in the final CI run, the rest at ss_cold being OUT's settling tail
+       (doc/design_notes.md, Model).
    * - DR23
      - With PD high as first planned, the ramp bias string and the start-up pull-up stack still conduct, about
        0.8 uA at tt, with little margin under 1 uA.

@@ -43,30 +43,34 @@ build/signoff/jarcap/spec/table.md and build/signoff/jarcap_array/spec/table.md.
 |---|---|---|---|---|---|
 | function error, codes 0 1 64 127 128 192 254 255 | at most 1 LSB | 0.20 LSB | 0.14 LSB | 0.29 LSB | function, extracted |
 | error at code 255 | printed | 0.28 mV | 0.26 mV | 0.41 mV | function, extracted |
-| code-128 error after auto-zero, 20 seeds | within 3.9 mV | 0.14 to 0.55 mV | 0.06 to 0.48 mV | 0.33 to 0.75 mV | code128, extracted |
-| op-amp offset before auto-zero, 20 seeds | printed | -5.6 to 2.7 mV | -5.1 to 3.3 mV | -6.8 to 1.4 mV | code128, extracted |
+| code-128 error after auto-zero, 20 seeds | within 3.9 mV | 0.13 to 0.68 mV | 0.02 to 0.59 mV | 0.31 to 0.88 mV | code128, extracted |
+| op-amp offset before auto-zero, 20 seeds | printed | -5.7 to 0.6 mV | -5.2 to 1.4 mV | -6.9 to -0.9 mV | code128, extracted |
 | DNL, worst of 20 seeds | at most 0.5 LSB | 0.097 LSB | 0.088 LSB | 0.109 LSB | model |
-| INL, worst of 20 seeds | at most 1 LSB (stretch 0.5) | 0.065 LSB | 0.056 LSB | 0.076 LSB | model |
+| INL, worst of 20 seeds | at most 1 LSB (stretch 0.5) | 0.065 LSB | 0.057 LSB | 0.076 LSB | model |
 | DNL without mismatch | at most 0.5 LSB | 0.055 LSB | - | - | model |
-| model against transistors, codes 0 1 2 4 8 15 16 31 32 63 64 127 128 191 192 255 | within 1 mV | 0.22 mV | 0.02 mV | 0.30 mV | agree, model and extracted |
-| full-scale settling to 0.5 LSB, from the falling CLK edge | at most 450 ns | 187 ns | 291 ns | 191 ns | settle, extracted |
+| model against transistors, codes 0 1 2 4 8 15 16 31 32 63 64 127 128 191 192 255 | within 1 mV | 0.005 mV | 0.129 mV | 0.001 mV | agree, model and extracted |
+| full-scale settling to 0.5 LSB, from the falling CLK edge | at most 450 ns | 187 ns | 291 ns | 192 ns | settle, extracted |
 | lowest S in amplify, code 255 | printed | 139 mV | 192 mV | 93 mV | settle, extracted |
-| phase margin, reset | at least 55 deg | 68.8 deg | 72.5 deg | 63.8 deg | pm, extracted |
-| phase margin, amplify (OUT 0.30 and 1.30 V) | at least 55 deg | 91.7 deg | 95.6 deg | 87.3 deg | pm, extracted |
+| phase margin, reset | at least 55 deg | 68.8 deg | 72.5 deg | 63.7 deg | pm, extracted |
+| phase margin, amplify (OUT 0.30 and 1.30 V) | at least 55 deg | 91.6 deg | 95.7 deg | 87.2 deg | pm, extracted |
 | bias start-up, 1 us and 1 ms ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup, schematic bias and op-amp |
 | PSRR at 10 kHz, lowest of codes 0 128 255 | at least 50 dB | 64.3 dB | 59.7 dB | 63.8 dB | psrr, extracted |
-| PSRR at 1 MHz, lowest of codes 0 128 255 | at least 15 dB (stretch 25) | 50.9 dB | 47.6 dB | 51.9 dB | psrr, extracted |
+| PSRR at 1 MHz, lowest of codes 0 128 255 | at least 15 dB (stretch 25) | 50.9 dB | 47.6 dB | 51.8 dB | psrr, extracted |
 | supply current, clocked | at most 350 uA | 177 uA | - | - | supply, extracted |
-| OUT change at the end of amplify, 50 mVpp 1 MHz ripple | printed | 1.23 mV | 1.70 mV | 0.99 mV | ripple, extracted |
-| peak OUT change once settled, same ripple | printed | 2.17 mV | 2.61 mV | 1.92 mV | ripple, extracted |
-| smallest phase gap | at least 2 ns | 3.34 ns | 5.63 ns | 2.57 ns | seq_gaps, extracted |
+| supply current with PD high, CLK running | at most 1 uA at tt | 0.23 uA | - | 0.60 uA | pd_current, extracted |
+| error at the end of the first amplify after the wake count, code 255 | within 0.5 LSB | 0.071 LSB | 0.068 LSB | 0.106 LSB | wake, extracted |
+| bias current within 2 % after PD falls | printed | 538 ns | 648 ns | 475 ns | wake, extracted |
+| from then to the first amplify | at least 1000 ns | 3112 ns | 3002 ns | 3175 ns | wake, extracted |
+| OUT change at the end of amplify, 50 mVpp 1 MHz ripple | printed | 1.24 mV | 1.71 mV | 0.99 mV | ripple, extracted |
+| peak OUT change once settled, same ripple | printed | 2.18 mV | 2.62 mV | 1.92 mV | ripple, extracted |
+| smallest phase gap | at least 2 ns | 3.34 ns | 5.62 ns | 2.57 ns | seq_gaps, extracted |
 | sequencer bench failures | 0 | 0 | - | - | logic, RTL around the model in Icarus |
 | unknown outputs after reset | 0 | 0 | - | - | logic, RTL in Icarus |
 | routing and antenna violations | 0 | 0 | - | - | flow, routed sequencer |
-| setup and hold slack, the flow's slow corner, 5 % derate | at least 0 ns | 299.43 and 0.31 ns | - | - | flow, routed sequencer |
-| setup and hold slack, the flow's fast corner, 5 % derate | at least 0 ns | 299.90 and 0.19 ns | - | - | flow, routed sequencer |
+| setup and hold slack, the flow's slow corner, 5 % derate | at least 0 ns | 300.15 and 1.04 ns | - | - | flow, routed sequencer |
+| setup and hold slack, the flow's fast corner, 5 % derate | at least 0 ns | 300.11 and 0.29 ns | - | - | flow, routed sequencer |
 | array DNL from charge ratios, 20 seeds | at most 0.5 LSB | 0.13 LSB | 0.12 LSB | 0.14 LSB | array, extracted array alone |
-| C_F against the bits and BT, minus one, 20 seeds | within 0.1 % | -0.068 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted array alone |
+| C_F against the bits and BT, minus one, 20 seeds | within 0.1 % | -0.069 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted array alone |
 
 A dash marks a row that runs once. Supply current and DNL without mismatch are rows at tt only. The logic bench and
 the reset test run in Icarus, where no transistor corner bears on them, and the flow routes once and times its own
@@ -75,8 +79,9 @@ slow and fast corners, whose figures are in the tt column.
 The ripple bench puts VDD edges 20 ns before each phase ends in one run and 200 ns into each phase in another, and
 compares OUT 3 ns before CLK rises with a clean run in the same session. The crossing corners and wider mismatch
 runs, which CI does not make, are recorded in doc/crossings.md and doc/mismatch.md, and they met every limit. The
-datasheet, doc/datasheet.md, has the curves and the noise estimate. signoff/pending, which CI prints, lists no open
-item.
+datasheet, doc/datasheet.md, has the curves and the noise estimate. signoff/pending, which CI prints, lists no row
+that is missed, only the parts not built yet: the drawn op-amp, bias and switches, the start-up fault in the bias's
+layout, the assembled macro and the 10-bit split-array version.
 
 ## Drawn array
 
@@ -94,7 +99,7 @@ the layout fault (tests/faults/array_bit_swap.patch, which draws two B2 units on
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | DNL from the bit charges against C_F, end-point LSB, 20 seeds | at most 0.5 LSB | 0.05 to 0.13 LSB | 0.04 to 0.12 LSB | 0.05 to 0.14 LSB | array, extracted |
-| gain error, C_F against all bits and BT, 20 seeds | within 0.1 % | -0.068 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted |
+| gain error, C_F against all bits and BT, 20 seeds | within 0.1 % | -0.069 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted |
 
 ## Ports
 

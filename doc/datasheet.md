@@ -3,7 +3,8 @@
 Jarcap is an 8-bit reference DAC for a buck converter on SKY130. It turns a VID code into the buck's voltage target,
 VOUT = VREFN + code/256 x (VREFP - VREFN), from 0.300 V to 1.296 V in 3.906 mV steps, and refreshes it once per
 clock of 1 MHz. The buck's error amplifier samples OUT at the end of each amplify phase. Jarcap runs from one supply
-of 1.62 to 1.98 V over -40 to 125 C on the kit's 1.8 V devices, and draws about 0.18 mA at 1.8 V and 27 C.
+of 1.62 to 1.98 V over -40 to 125 C on the kit's 1.8 V devices, and draws about 0.18 mA at 1.8 V and 27 C, and
+about 0.23 uA when powered down.
 
 ## How it works
 
@@ -77,28 +78,26 @@ settles in the reset phases of the count. Hold RST_N high across PD, or keep it 
 after PD falls: RST_N low sets the count to its end, so that a reset alone always leaves the sequencer in a known
 state, and a reset that overlaps the count ends it.
 
-| figure | tt | ss_cold | ff_hot | source |
-|---|---|---|---|---|
-| supply current with PD high, CLK running | PDCUR_TT | - | PDCUR_FF | pd_current, extracted |
-| bias current within 2 % after PD falls | WBIAS_TT | WBIAS_SS | WBIAS_FF | wake, extracted |
-| time from then to the first amplify (row at least 1 us) | WMARG_TT | WMARG_SS | WMARG_FF | wake, extracted |
-| error at the end of the first amplify after the wake count, code 255 (row within 0.5 LSB) | WERR_TT | WERR_SS | WERR_FF | wake, extracted |
-
-The figures come from the CI run named under Performance. In the wake bench PD rises in the middle of an amplify
-phase at code 255, stays high for 2.1 us and falls 150 ns before a rising CLK edge, which gives the shortest wake
-count, 3.65 us to the first amplify. A sleep of milliseconds lets the inner nodes that power-down leaves floating
-drift by leakage, and doc/design_notes.md (Power-down) shows, from runs that start the sleep with those nodes at
-either rail, that the bias restarts within 0.4 us at every corner, so none of them decides the first amplify.
+The power-down current and the wake figures are in the performance table below. In the power-down current bench CLK
+keeps running at 1 MHz. In the wake bench PD rises in the middle of an amplify phase at code 255, stays high for 2.1
+us and falls 150 ns before a rising CLK edge, which gives the shortest wake count, 3.65 us to the first amplify. A
+sleep of milliseconds lets the inner nodes that power-down leaves floating drift by leakage, and doc/design_notes.md
+(Power-down) shows, from runs that start the sleep with those nodes at either rail, that the bias restarts within
+0.4 us at every corner, so none of them decides the first amplify.
 
 ## Reference inputs
 
 The ramp bias draws its current from VDD and returns it into VREFN, so the DAC drives current out of the VREFN pin
 and VREFN sits above its source by that current times the source impedance. VREFP and VCM draw only leakage.
 
-| pin | DC input current, tt | ss_cold | ff_hot | source |
+| pin | DC current into the pin, tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| VREFP | VPIN_TT | VPIN_SS | VPIN_FF | agree, extracted |
-| VREFN | VNIN_TT | VNIN_SS | VNIN_FF | agree, extracted |
+| VREFP | 0.03 nA | 0.03 nA | -0.07 nA | agree, extracted |
+| VREFN | -0.226 uA | -0.153 uA | -0.305 uA | agree, extracted |
+
+The figures come from the operating point of the network held in amplify at code 255 that the agree bench of the CI
+run under Performance takes for the model, with each pin behind its 1 kOhm source. A negative current leaves the
+pin, so VREFN sits 0.15 to 0.31 mV above its source.
 
 The model takes both pins at their DC levels, so the VREFN shift, which scales every code by (VREFP - VREFN), is in
 its figures (DR22 in doc/design_review.rst).
@@ -146,42 +145,47 @@ extracted array and the schematic op-amp. Mismatch rows give the range over 20 f
 |---|---|---|---|---|---|
 | function error, codes 0 1 64 127 128 192 254 255 | at most 1 LSB | 0.20 LSB | 0.14 LSB | 0.29 LSB | function, extracted |
 | error at code 255 | printed | 0.28 mV | 0.26 mV | 0.41 mV | function, extracted |
-| code-128 error after auto-zero, 20 seeds | within 3.9 mV | 0.14 to 0.55 mV | 0.06 to 0.48 mV | 0.33 to 0.75 mV | code128, extracted |
-| op-amp offset before auto-zero, 20 seeds | printed | -5.6 to 2.7 mV | -5.1 to 3.3 mV | -6.8 to 1.4 mV | code128, extracted |
+| code-128 error after auto-zero, 20 seeds | within 3.9 mV | 0.13 to 0.68 mV | 0.02 to 0.59 mV | 0.31 to 0.88 mV | code128, extracted |
+| op-amp offset before auto-zero, 20 seeds | printed | -5.7 to 0.6 mV | -5.2 to 1.4 mV | -6.9 to -0.9 mV | code128, extracted |
 | DNL, worst of 20 seeds | at most 0.5 LSB | 0.097 LSB | 0.088 LSB | 0.109 LSB | model |
-| INL, worst of 20 seeds | at most 1 LSB (stretch 0.5) | 0.065 LSB | 0.056 LSB | 0.076 LSB | model |
+| INL, worst of 20 seeds | at most 1 LSB (stretch 0.5) | 0.065 LSB | 0.057 LSB | 0.076 LSB | model |
 | DNL without mismatch | at most 0.5 LSB | 0.055 LSB | - | - | model |
-| model against transistors, codes 0 1 2 4 8 15 16 31 32 63 64 127 128 191 192 255 | within 1 mV | 0.22 mV | 0.02 mV | 0.30 mV | agree, model and extracted |
-| full-scale settling to 0.5 LSB, from the falling CLK edge | at most 450 ns | 187 ns | 291 ns | 191 ns | settle, extracted |
+| model against transistors, codes 0 1 2 4 8 15 16 31 32 63 64 127 128 191 192 255 | within 1 mV | 0.005 mV | 0.129 mV | 0.001 mV | agree, model and extracted |
+| full-scale settling to 0.5 LSB, from the falling CLK edge | at most 450 ns | 187 ns | 291 ns | 192 ns | settle, extracted |
 | lowest S in amplify, code 255 | printed | 139 mV | 192 mV | 93 mV | settle, extracted |
-| phase margin, reset | at least 55 deg | 68.8 deg | 72.5 deg | 63.8 deg | pm, extracted |
-| phase margin, amplify (OUT 0.30 and 1.30 V) | at least 55 deg | 91.7 deg | 95.6 deg | 87.3 deg | pm, extracted |
+| phase margin, reset | at least 55 deg | 68.8 deg | 72.5 deg | 63.7 deg | pm, extracted |
+| phase margin, amplify (OUT 0.30 and 1.30 V) | at least 55 deg | 91.6 deg | 95.7 deg | 87.2 deg | pm, extracted |
 | bias start-up, 1 us and 1 ms ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup, schematic bias and op-amp |
 | PSRR at 10 kHz, lowest of codes 0 128 255 | at least 50 dB | 64.3 dB | 59.7 dB | 63.8 dB | psrr, extracted |
-| PSRR at 1 MHz, lowest of codes 0 128 255 | at least 15 dB (stretch 25) | 50.9 dB | 47.6 dB | 51.9 dB | psrr, extracted |
+| PSRR at 1 MHz, lowest of codes 0 128 255 | at least 15 dB (stretch 25) | 50.9 dB | 47.6 dB | 51.8 dB | psrr, extracted |
 | supply current, clocked | at most 350 uA | 177 uA | - | - | supply, extracted |
-| OUT change at the end of amplify, 50 mVpp 1 MHz ripple | printed | 1.23 mV | 1.70 mV | 0.99 mV | ripple, extracted |
-| peak OUT change once settled, same ripple | printed | 2.17 mV | 2.61 mV | 1.92 mV | ripple, extracted |
-| smallest phase gap | at least 2 ns | 3.34 ns | 5.63 ns | 2.57 ns | seq_gaps, extracted |
+| supply current with PD high, CLK running | at most 1 uA at tt | 0.23 uA | - | 0.60 uA | pd_current, extracted |
+| error at the end of the first amplify after the wake count, code 255 | within 0.5 LSB | 0.071 LSB | 0.068 LSB | 0.106 LSB | wake, extracted |
+| bias current within 2 % after PD falls | printed | 538 ns | 648 ns | 475 ns | wake, extracted |
+| from then to the first amplify | at least 1000 ns | 3112 ns | 3002 ns | 3175 ns | wake, extracted |
+| OUT change at the end of amplify, 50 mVpp 1 MHz ripple | printed | 1.24 mV | 1.71 mV | 0.99 mV | ripple, extracted |
+| peak OUT change once settled, same ripple | printed | 2.18 mV | 2.62 mV | 1.92 mV | ripple, extracted |
+| smallest phase gap | at least 2 ns | 3.34 ns | 5.62 ns | 2.57 ns | seq_gaps, extracted |
 | sequencer bench failures | 0 | 0 | - | - | logic, RTL around the model in Icarus |
 | unknown outputs after reset | 0 | 0 | - | - | logic, RTL in Icarus |
 | routing and antenna violations | 0 | 0 | - | - | flow, routed sequencer |
-| setup and hold slack, the flow's slow corner, 5 % derate | at least 0 ns | 299.43 and 0.31 ns | - | - | flow, routed sequencer |
-| setup and hold slack, the flow's fast corner, 5 % derate | at least 0 ns | 299.90 and 0.19 ns | - | - | flow, routed sequencer |
+| setup and hold slack, the flow's slow corner, 5 % derate | at least 0 ns | 300.15 and 1.04 ns | - | - | flow, routed sequencer |
+| setup and hold slack, the flow's fast corner, 5 % derate | at least 0 ns | 300.11 and 0.29 ns | - | - | flow, routed sequencer |
 | array DNL from charge ratios, 20 seeds | at most 0.5 LSB | 0.13 LSB | 0.12 LSB | 0.14 LSB | array, extracted array alone |
-| C_F against the bits and BT, minus one, 20 seeds | within 0.1 % | -0.068 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted array alone |
+| C_F against the bits and BT, minus one, 20 seeds | within 0.1 % | -0.069 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted array alone |
 
 A dash marks a row that runs once. Supply current and DNL without mismatch are rows at tt only. The logic bench and
 the reset test run in Icarus, where no transistor corner bears on them, and the flow routes once and times its own
 slow and fast corners, whose figures are in the tt column.
 
 The model rows take their parameters in the same run from the extracted array and the schematic op-amp at each
-corner and seed. The model's end-point gain error is -0.022 % and its offset error -0.001 mV at tt without
-mismatch. The flow rows come from the kit's stock OpenROAD flow, which times its own slow and fast corners; the
-flow cannot time the phase gaps, which sit on combinational loops, so the seq_gaps bench simulates them on the
-routed netlist. The ripple bench puts VDD edges 20 ns before each phase ends in one run and 200 ns into each phase in
-another, and compares OUT 3 ns before CLK rises with a clean run in the same session. The corners of the crossings
-and the wider mismatch runs, which CI does not make, are in doc/crossings.md and doc/mismatch.md.
+corner and seed. The model's end-point gain error is -0.044 % and its offset error -0.001 mV at tt without mismatch,
+of which -0.023 % is VREFN sitting 0.23 mV above its source (Reference inputs). The flow rows come from the kit's
+stock OpenROAD flow, which times its own slow and fast corners; the flow cannot time the phase gaps, which sit on
+combinational loops, so the seq_gaps bench simulates them on the routed netlist. The ripple bench puts VDD edges 20
+ns before each phase ends in one run and 200 ns into each phase in another, and compares OUT 3 ns before CLK rises
+with a clean run in the same session. The corners of the crossings and the wider mismatch runs, which CI does not
+make, are in doc/crossings.md and doc/mismatch.md.
 
 ## Curves
 
@@ -236,12 +240,16 @@ samples OUT through its own bandwidth sees less of the amplify share.
 
 ## Open items
 
-The items not met or not built are listed in signoff/pending, which CI prints. At the run above the list is
-empty, and both configurations end in SIGNOFF PASS. What the runs leave out:
+The items not met or not built are listed in signoff/pending, which CI prints. At the run above every row is met
+and both configurations end in SIGNOFF PASS. The list holds only parts not built yet: the drawn op-amp, bias and
+switches with their own configurations, the start-up fault moved to the bias's layout, the assembled macro and the
+10-bit split-array version. What the runs leave out:
 
 - The op-amp, bias and switches are schematics with junction areas and estimated wire loads; only the array is
   drawn and extracted. signoff marks their rows "on the schematic" for that reason.
 - The sign-off corners are tt, ss_cold and ff_hot. The crossings were run once outside CI with the short benches
   (doc/crossings.md), and settle, pm and psrr took 20 seeds only outside CI (doc/mismatch.md). At the worst of those
-  seeds, settling at ss_cold leaves 83 ns to its 450 ns row, less than the 100 ns margin of the plan's budget.
+  seeds, settling at ss_cold leaves 129 ns to its 450 ns row.
+- The wake bench sleeps for 2.1 us. Longer sleeps were shown only at block level, from runs that start the sleep
+  with the floating nodes at either rail (doc/design_notes.md, Power-down).
 - Noise is an estimate from .noise, not a periodic noise analysis.

@@ -197,6 +197,16 @@ Rf was 45 kOhm before and after, not the 50 kOhm that the plan names, and the lo
 
 ## Benches
 
+**CPU time with power-down (DR19).** The final CI run took 159.2 CPU-minutes in 218 runs, against 119.1 in 213
+before power-down, and 25 minutes from start to end on 8 cores (doc/cpu_time.md). The new benches take 7.4 minutes
+(wake 390 s, pd_current 56 s). The rest grew with the sign-off options and the larger netlists: code128 from 2290 to
+3558 s, function from 831 to 1182 s and model from 429 to 723 s, while agree fell from 1666 to 1513 s. The model runs
+now include the kit's cells and a second session for the reference pins, and their servo sweep at ss_cold falls back
+to transient operating points, which now run for 200 us. A single function run at tt on an idle machine took 238 s
+with the new options and 270 s without, so the options do not explain the function growth, which was not isolated
+further. No long deck was shortened, because the run stayed within 160 CPU-minutes and 30 minutes, but it leaves
+under a minute of CPU time, and a further bench must give time back from ripple, agree or code128.
+
 **Loop-gain sign.** The first pm deck negated the return ratio of the Tian probe and printed 252 deg. The return
 ratio is positive at low frequency for negative feedback, and the deck now refuses a loop whose ratio at 1 kHz is
 negative.
@@ -282,6 +292,10 @@ of the array (`signoff sim signoff/jarcap.toml ripple --corner tt`), the run wit
 over the same window on a ramping current, and clips a window that runs past the end of the run without a word. It
 now integrates the meter current and refuses a window outside the run. The supply measurement keeps `meas avg` over
 whole periods but refuses a run that ends before its window does.
+
+**Averages before the first saved sample.** `meas avg` over a window that starts before the first saved point of a
+transient (a run with a start time) still returns a value, extrapolated. The power-down current measurement now
+checks that the saved samples cover its window itself, and its known-answer tests include a run too short for it.
 
 **Failed meas lines in the log.** signoff refuses a log in which a meas found nothing, so a measurement that walks the
 CLK falls one by one must not ask for the fall after the last. The ripple measurement finds the last fall first and

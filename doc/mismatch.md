@@ -5,8 +5,10 @@ run with 20 seeds of the kit's mismatch sections, each at the corner where its f
 op-amp, bias and switch transistors and the MIM units of the array together. The runs simulate the schematic op-amp,
 bias and switches and the routed sequencer (build/flow/jarcap_seq.spice, each net's wire capacitance from the flow)
 on the kit's transistor-level cells, with the array as extracted from build/gds/jarcap_array.gds. The figures below
-are from one `make mismatch` run of 2026-12-25, made with the n-diffusion bias resistor and the ten-unit second stage
-of the op-amp.
+are from one `make mismatch` run of 2026-12-25 on the design with power-down, with the sign-off options of
+signoff/jarcap.toml that include the 1 TOhm node shunt. The settle runs were made again after the fallback
+operating point was lengthened to 200 us (doc/design_notes.md, Power-down), because the operating points of seeds 2
+and 9 fall back to a transient one; the pm and psrr runs had no fallback and were not run again.
 
 ## Rows
 
@@ -39,7 +41,7 @@ signoff sim bench/extra/mismatch.toml settle pm psrr -j 2 --out /tmp/extra2/mism
 Without EXTRA_OUT the run folders go to build/extra. The seeds are 1 to 20, the same in every run. Because no
 corner is named, the command also runs the sign-off rows of the three benches once at tt, ss_cold and ff_hot
 without mismatch. Each run keeps its deck and run.log in mismatch/spec/BENCH/CORNER_sample_N, and the table of rows
-is in mismatch/spec/table.md. The 69 runs took about 20 minutes on two cores of a machine that was running other simulations too.
+is in mismatch/spec/table.md. The 69 runs took about 8 minutes with eight at a time (EXTRA_JOBS=8, the default is 2).
 
 ## Results
 
@@ -47,53 +49,55 @@ Every row held at every seed.
 
 | seeds | corner | bench | figure | worst | spread | limit | result |
 |---|---|---|---|---|---|---|---|
-| 1 to 20 | ss_cold | settle | t_settle_ns | 366.8 ns (seed 6) | 255.6 to 366.8 ns | at most 450 ns | met |
-| 1 to 20 | ss_cold | settle | s_min_mv | 185.3 mV (seed 14) | 185.3 to 200.3 mV | at least 50 mV | met |
-| 1 to 20 | ff_hot | pm | pm_reset_deg | 62.8 deg (seed 11) | 62.8 to 65.5 deg | at least 55 deg | met |
-| 1 to 20 | ff_hot | pm | pm_amplify_deg | 86.6 deg (seed 4) | 86.6 to 88.1 deg | at least 55 deg | met |
-| 1 to 20 | ss_cold | psrr | psrr_10k_db | 56.6 dB (seed 19) | 56.6 to 61.7 dB | at least 50 dB | met |
-| 1 to 20 | ss_cold | psrr | psrr_1m_db | 47.06 dB (seed 19) | 47.06 to 47.85 dB | at least 15 dB | met |
+| 1 to 20 | ss_cold | settle | t_settle_ns | 320.6 ns (seed 9) | 259.3 to 320.6 ns | at most 450 ns | met |
+| 1 to 20 | ss_cold | settle | s_min_mv | 185.4 mV (seed 5) | 185.4 to 196.0 mV | at least 50 mV | met |
+| 1 to 20 | ff_hot | pm | pm_reset_deg | 63.2 deg (seed 16) | 63.2 to 64.9 deg | at least 55 deg | met |
+| 1 to 20 | ff_hot | pm | pm_amplify_deg | 86.7 deg (seed 13) | 86.7 to 87.7 deg | at least 55 deg | met |
+| 1 to 20 | ss_cold | psrr | psrr_10k_db | 57.3 dB (seed 14) | 57.3 to 61.1 dB | at least 50 dB | met |
+| 1 to 20 | ss_cold | psrr | psrr_1m_db | 47.16 dB (seed 17) | 47.16 to 47.81 dB | at least 15 dB | met |
 
 The figures of each seed are listed below. Settling and the lowest S are at ss_cold, the phase margins at ff_hot
 and the rejection at ss_cold.
 
 | seed | t_settle_ns | s_min_mv | pm_reset_deg | pm_amplify_deg | psrr_10k_db | psrr_1m_db |
 |---|---|---|---|---|---|---|
-| 1 | 334.4 | 200.3 | 64.3 | 88.1 | 59.9 | 47.81 |
-| 2 | 341.0 | 195.7 | 63.4 | 86.9 | 59.6 | 47.65 |
-| 3 | 289.7 | 194.4 | 63.0 | 87.2 | 56.9 | 47.13 |
-| 4 | 308.7 | 190.8 | 64.5 | 86.6 | 60.2 | 47.85 |
-| 5 | 298.4 | 191.7 | 63.6 | 86.7 | 61.7 | 47.82 |
-| 6 | 366.8 | 195.4 | 63.8 | 87.2 | 57.5 | 47.39 |
-| 7 | 338.4 | 196.1 | 63.7 | 87.5 | 59.2 | 47.40 |
-| 8 | 300.7 | 193.2 | 64.6 | 88.0 | 59.2 | 47.67 |
-| 9 | 273.3 | 193.5 | 63.5 | 87.3 | 58.0 | 47.29 |
-| 10 | 284.3 | 190.2 | 63.7 | 87.3 | 57.9 | 47.70 |
-| 11 | 281.1 | 188.7 | 62.8 | 87.5 | 57.7 | 47.40 |
-| 12 | 291.0 | 197.0 | 64.3 | 87.3 | 59.3 | 47.56 |
-| 13 | 281.9 | 192.6 | 64.1 | 87.3 | 58.6 | 47.42 |
-| 14 | 255.6 | 185.3 | 63.7 | 86.7 | 58.9 | 47.62 |
-| 15 | 300.7 | 199.7 | 64.1 | 87.4 | 58.5 | 47.37 |
-| 16 | 302.0 | 196.8 | 63.2 | 86.8 | 59.0 | 47.80 |
-| 17 | 316.7 | 185.4 | 65.5 | 87.1 | 58.6 | 47.37 |
-| 18 | 299.4 | 195.0 | 64.8 | 87.2 | 60.2 | 47.71 |
-| 19 | 274.5 | 187.2 | 64.7 | 87.0 | 56.6 | 47.06 |
-| 20 | 295.6 | 191.3 | 64.4 | 87.7 | 60.8 | 47.70 |
+| 1 | 271.1 | 186.1 | 63.3 | 87.3 | 60.1 | 47.65 |
+| 2 | 284.1 | 196.0 | 64.1 | 87.7 | 59.1 | 47.53 |
+| 3 | 318.2 | 190.2 | 64.6 | 87.3 | 58.4 | 47.61 |
+| 4 | 259.3 | 193.2 | 63.2 | 87.0 | 58.5 | 47.51 |
+| 5 | 276.2 | 185.4 | 63.6 | 87.5 | 61.1 | 47.81 |
+| 6 | 295.1 | 190.3 | 63.5 | 87.4 | 59.7 | 47.60 |
+| 7 | 317.6 | 194.7 | 63.8 | 87.2 | 58.9 | 47.47 |
+| 8 | 280.6 | 185.7 | 63.4 | 87.3 | 60.2 | 47.62 |
+| 9 | 320.6 | 192.2 | 63.8 | 87.4 | 57.7 | 47.29 |
+| 10 | 281.4 | 189.4 | 64.3 | 86.9 | 58.8 | 47.33 |
+| 11 | 274.1 | 193.8 | 63.3 | 87.6 | 60.9 | 47.76 |
+| 12 | 279.5 | 188.7 | 63.4 | 87.2 | 60.0 | 47.66 |
+| 13 | 277.8 | 191.5 | 64.7 | 86.7 | 59.8 | 47.64 |
+| 14 | 280.4 | 190.5 | 64.9 | 87.2 | 57.3 | 47.61 |
+| 15 | 309.3 | 195.3 | 64.5 | 87.4 | 58.1 | 47.32 |
+| 16 | 308.7 | 193.9 | 63.2 | 87.7 | 59.7 | 47.63 |
+| 17 | 290.2 | 193.2 | 63.7 | 87.6 | 57.7 | 47.16 |
+| 18 | 292.7 | 187.9 | 64.4 | 86.8 | 59.7 | 47.69 |
+| 19 | 285.7 | 194.7 | 64.7 | 87.4 | 58.0 | 47.44 |
+| 20 | 308.4 | 191.1 | 64.0 | 87.0 | 60.8 | 47.77 |
 
 The same command gave these figures without mismatch.
 
 | corner | t_settle_ns | s_min_mv | pm_reset_deg | pm_amplify_deg | psrr_10k_db | psrr_1m_db |
 |---|---|---|---|---|---|---|
-| tt | 187.4 | 139.2 | 68.8 | 91.7 | 64.3 | 50.86 |
-| ss_cold | 290.5 | 191.8 | 72.5 | 95.6 | 59.7 | 47.63 |
-| ff_hot | 191.5 | 93.5 | 63.8 | 87.3 | 63.8 | 51.85 |
+| tt | 187.4 | 138.9 | 68.8 | 91.6 | 64.3 | 50.85 |
+| ss_cold | 290.8 | 191.5 | 72.5 | 95.7 | 59.7 | 47.62 |
+| ff_hot | 192.0 | 93.1 | 63.7 | 87.2 | 63.8 | 51.83 |
 
 ## Reading the results
 
-Settling spreads the most. Its seeds average 301.7 ns with a standard deviation of 26.7 ns, against 290.5 ns
-without mismatch. The worst seed (seed 6, 366.8 ns) leaves 83.2 ns of margin at ss_cold. That is less than the
-100 ns margin that the settling budget of the plan keeps at ss_cold, which the run without mismatch meets
-(159.5 ns); the row itself, at most 450 ns, holds at every seed. The slow seeds are not those with the lowest S.
+Settling spreads the most. Its seeds average 290.6 ns with a standard deviation of 17.6 ns, against 290.8 ns
+without mismatch. The worst seed (seed 9, 320.6 ns) leaves 129.4 ns of margin at ss_cold, more than the 100 ns that
+the settling budget of the plan keeps there. The slow seeds are not those with the lowest S. Before the fallback
+operating point was lengthened, seed 9 read 456 ns in the same run, past the 450 ns row, because the fallback left
+the ramp bias 50 mV low. The earlier record of this run, before power-down, read up to 366.8 ns. Its logs were not
+kept, so whether a fallback took part in it is not known.
 
 The spread comes from the ones' ramp. In an earlier run, with the first drawing of the array (before each row's
 tracks were spread apart) and the earlier op-amp and bias, copies of the run decks of seeds 5 and 19 at ss_cold that
@@ -103,6 +107,6 @@ and their bias diode are kit devices written with m, so each source takes a sing
 = 2 um unit in weak inversion. Drawn as separate units, the 131 units of bit 7 would average their errors, so these
 runs overstate the settling spread.
 
-The phase margins move by at most 1.7 deg from the run without mismatch, and the lowest reset margin is 7.8 deg
-above the row. PSRR at 10 kHz moves between 3.1 dB lower and 2.0 dB higher, and the worst seed keeps 6.6 dB over its
-row. PSRR at 1 MHz moves by less than 0.6 dB.
+The phase margins move by at most 1.2 deg from the run without mismatch, and the lowest reset margin is 8.2 deg
+above the row. PSRR at 10 kHz moves between 2.4 dB lower and 1.4 dB higher, and the worst seed keeps 7.3 dB over its
+row. PSRR at 1 MHz moves by less than 0.5 dB.
