@@ -27,8 +27,8 @@ model::main {
     }
     set clocks [llength $codes]
 
-    # Include the kit's cells, which a command bench does not get from signoff
-    set cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    # Include the kit's cells
+    set cells [model::kit_cells]
     set body [join [list ".include $cells" {*}$sources \
         ".control" "set agree_stop = ${clocks}u" "let agree_clocks = $clocks" ".endc" \
         ".include bench/agree.spice"] \n]

@@ -46,6 +46,11 @@ proc model::write_text {path text} {
     close $handle
 }
 
+# Name the kit's cell netlist, which a command bench does not get from signoff
+proc model::kit_cells {} {
+    return $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+}
+
 # Run one ngspice deck in a folder, one thread, as a sign-off run would
 # The folder's .spiceinit is written here, so it repeats the optran init line of signoff/jarcap.toml.
 proc model::ngspice {folder name body} {
@@ -71,8 +76,8 @@ proc model::ngspice {folder name body} {
 proc model::measure {folder} {
     say "array charges and op-amp DC transfer at $::env(SIGNOFF_CORNER), seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : "none (nominal)"}]"
     # Tighten the tolerances, because Vd moves by tens of microvolts over the sweep
-    # Include the kit's cells for the PD buffer, which a command bench does not get from signoff
-    set cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    # Include the kit's cells for the PD buffer
+    set cells [kit_cells]
     set log [ngspice $folder params ".option reltol=1e-6 vntol=1e-10\n.include $cells\n.include bench/model_params.spice"]
 
     # Take the reference pins' levels from a session of their own, with the sign-off tolerances

@@ -293,6 +293,10 @@ over the same window on a ramping current, and clips a window that runs past the
 now integrates the meter current and refuses a window outside the run. The supply measurement keeps `meas avg` over
 whole periods but refuses a run that ends before its window does.
 
+**Supply ramp in the power-down block deck.** The first version of bench/blocks/power_down.spice ramped its supplies
+from 0 V, and the ramp bias's vb, on 7 pF behind 3.8 MOhm, was still charging 20 us later, so the amplify before
+sleep ramped slowly. The deck now starts from an operating point at full VDD.
+
 **Averages before the first saved sample.** `meas avg` over a window that starts before the first saved point of a
 transient (a run with a start time) still returns a value, extrapolated. The power-down current measurement now
 checks that the saved samples cover its window itself, and its known-answer tests include a run too short for it.
