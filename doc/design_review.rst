@@ -189,9 +189,9 @@ their figures are in the README and doc/datasheet.md.
      - Every addition is budgeted, the wake run covers PD entry in amplify and the wake in one run per corner, and
        the CPU table counts every configuration in signoff/ and adds their wall-clock spans.
      - CPU table of the final CI run (doc/cpu_time.md), from tools/cpu_table.tcl, which reads one run folder for
-       every configuration in signoff/ and prints the wall-clock sum (tests/cpu_table.test). That run took 159.2
-       CPU-minutes in 218 runs and 25 minutes from start to end on 8 cores, with little room left under either
-       limit.
+       every configuration in signoff/ and prints the wall-clock sum (tests/cpu_table.test). The final run took 140.4
+       CPU-minutes in 218 runs and 22 minutes from start to end on 8 cores; an earlier run of the same design on the same
+       machine took 159.2 and 25, with little room left under either limit.
    * - DR20
      - The kit's Magic generator draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. The op-amp's Rf, Rsa,
        Rsb and Rz were written at w = 1, so a drawing at 1.41 um would be 29 % low, fail LVS on size and cost about

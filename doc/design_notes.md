@@ -197,15 +197,15 @@ Rf was 45 kOhm before and after, not the 50 kOhm that the plan names, and the lo
 
 ## Benches
 
-**CPU time with power-down (DR19).** The final CI run took 159.2 CPU-minutes in 218 runs, against 119.1 in 213
-before power-down, and 25 minutes from start to end on 8 cores (doc/cpu_time.md). The new benches take 7.4 minutes
-(wake 390 s, pd_current 56 s). The rest grew with the sign-off options and the larger netlists: code128 from 2290 to
-3558 s, function from 831 to 1182 s and model from 429 to 723 s, while agree fell from 1666 to 1513 s. The model runs
-now include the kit's cells and a second session for the reference pins, and their servo sweep at ss_cold falls back
-to transient operating points, which now run for 200 us. A single function run at tt on an idle machine took 238 s
-with the new options and 270 s without, so the options do not explain the function growth, which was not isolated
-further. No long deck was shortened, because the run stayed within 160 CPU-minutes and 30 minutes, but it leaves
-under a minute of CPU time, and a further bench must give time back from ripple, agree or code128.
+**CPU time with power-down (DR19).** Two whole CI runs of the final design, on the same 8-core machine with the
+same figures to the last digit, took 159.2 and 140.4 CPU-minutes in 218 runs (against 119.1 in 213 before
+power-down), and 25 and 22 minutes from start to end. doc/cpu_time.md is the second. Between the two, function went
+from 1182 to 770 s and code128 from 3558 to 2626 s, so about 19 CPU-minutes of the first run came from the machine's spread between runs, which was not
+isolated, and not from the design. The new benches take about 8 minutes (wake and pd_current). The model runs grew from 429 to about 730 s,
+because they include the kit's cells and a second session for the reference pins, and their servo sweep at ss_cold
+falls back to transient operating points, which now run for 200 us. No long deck was shortened, because both runs
+stayed within 160 CPU-minutes and 30 minutes, but the first left under a minute of CPU time, so a further bench
+must give time back from ripple, agree or code128.
 
 **Loop-gain sign.** The first pm deck negated the return ratio of the Tian probe and printed 252 deg. The return
 ratio is positive at low frequency for negative feedback, and the deck now refuses a loop whose ratio at 1 kHz is
