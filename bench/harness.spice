@@ -61,3 +61,14 @@ Vlev_n lev_n 0 {min(value, ph2)*vdd}
 Xb_p lev_p 0 0 VDD VDD SELP sky130_fd_sc_hd__buf_2
 Xb_n lev_n 0 0 VDD VDD SELN sky130_fd_sc_hd__buf_2
 .ends jarcap_held_bit
+
+* Bench start: RST_N and CLK for the decks that do not judge the wake
+* RST_N low empties the wake count, so three short CLK pulses after its release give the count its first edges
+* and the ordinary rising edge at 250 ns is the fourth. The op-amp stays in reset from 0 to 500 ns, amplify starts
+* at the falling edge at 500 ns, and the clock runs at 1 MHz after it.
+.subckt jarcap_bench_start CLK RST_N
+Vrst RST_N 0 pwl(0 0 150n 0 151n {vdd})
+Vclk CLK clk_early pulse({vdd} 0 500n 1n 1n 499n 1u)
+Vclk_early clk_early 0 pwl(0 {-vdd} 170n {-vdd} 171n 0 180n 0 181n {-vdd} 190n {-vdd} 191n 0 200n 0
++ 201n {-vdd} 210n {-vdd} 211n 0 220n 0 221n {-vdd} 250n {-vdd} 251n 0)
+.ends jarcap_bench_start

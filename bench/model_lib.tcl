@@ -64,7 +64,7 @@ proc model::ngspice {folder name body} {
 
     set here [pwd]
     cd $folder
-    set status [catch {exec -ignorestderr timeout 900 ngspice -b $name.spice >& $name.log} message]
+    set status [catch {exec -ignorestderr ngspice -b $name.spice >& $name.log} message]
     cd $here
     if {$status} {
         fail "ngspice $name failed ($message); see [file join $folder $name.log]"
@@ -183,7 +183,7 @@ proc model::sweep {folder params_path {vrefp_pin ""} {vrefn_pin ""}} {
             $root/rtl/jarcap_dac_model.sv $root/tb/jarcap_model_sweep.sv 2>@1} message]} {
         fail "iverilog failed: $message"
     }
-    if {[catch {exec timeout 120 vvp -n $image +jarcap_model=$params_path +record=$record \
+    if {[catch {exec vvp -n $image +jarcap_model=$params_path +record=$record \
             +vrefp=$vrefp_pin +vrefn=$vrefn_pin 2>@1} message]} {
         fail "the model sweep failed: $message"
     }

@@ -43,31 +43,27 @@ module jarcap_seq (
     sky130_fd_sc_hd__or2_1 clock_gate (.A(CLK), .B(PD), .X(clk_run));
 
     // Count the wake cycles
-    // PD is asynchronous to CLK. Its release can land on a CLK edge, so the count
-    // is a shift register whose first stage may resolve late and cost one cycle.
-    // RST_N low fills the register, so that a reset alone leaves every flop known
-    // and amplify starts at the first rising edge after it. A reset that overlaps
-    // the count therefore ends it. read_slang cannot infer a flop with both a set
-    // and a clear, so the stages are kit cells.
+    // RST_N low empties the count, as PD high does, so amplify waits four rising
+    // edges after the later of the two releases, in either order and at any skew,
+    // and a reset alone leaves every flop known. Every reset therefore also waits
+    // the count, 4 us at 1 MHz. A release on a CLK edge can make the first stage
+    // resolve late, which only adds a cycle.
     localparam int WAKE_STAGES = 3;
     wire [WAKE_STAGES:0] wake;
-    wire wake_fill_n = RST_N | PD;
-    wire wake_clear_n = ~PD;
+    wire run_clear_n = RST_N & ~PD;
 
     assign wake[0] = 1'b1;
 
     for (genvar i = 0; i < WAKE_STAGES; i++) begin : wake_stage
-        sky130_fd_sc_hd__dfbbp_1 wake_flop (
-            .CLK(clk_run), .D(wake[i]), .SET_B(wake_fill_n), .RESET_B(wake_clear_n),
-            .Q(wake[i+1]), .Q_N()
+        sky130_fd_sc_hd__dfrtp_1 wake_flop (
+            .CLK(clk_run), .D(wake[i]), .RESET_B(run_clear_n), .Q(wake[i+1])
         );
     end
 
     // Enable amplify from a rising CLK edge
-    // The enable is set only on a rising edge, so the first amplify after
-    // RST_N rises, or after the wake count, is always a whole CLK low phase.
+    // The enable is set only on a rising edge, so the first amplify after the
+    // wake count is always a whole CLK low phase.
     logic run;
-    wire run_clear_n = RST_N & ~PD;
 
     always_ff @(posedge clk_run or negedge run_clear_n) begin
         if (!run_clear_n) run <= 1'b0;

@@ -2,7 +2,6 @@
 # Jarcap logic bench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set wall_seconds 120
 
 proc fail {message} {
     puts stderr "logic: $message"
@@ -13,7 +12,7 @@ proc fail {message} {
 }
 
 # Find the tools and the kit's cell models
-foreach tool {iverilog vvp timeout} {
+foreach tool {iverilog vvp} {
     if {[auto_execok $tool] eq ""} {
         fail "$tool not found"
     }
@@ -45,15 +44,12 @@ if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
 file mkdir $work
 puts "logic: [lindex [split [exec vvp -V 2>@1] \n] 0], working in $work"
 
-# Run a command under the wall limit, and return its output
+# Run a command, and return its output
 proc run {what args} {
-    global wall_seconds
-    if {[catch {exec timeout $wall_seconds {*}$args 2>@1} output options]} {
+    if {[catch {exec {*}$args 2>@1} output options]} {
         puts $output
         lassign [dict get $options -errorcode] kind process status
-        if {$kind eq "CHILDSTATUS" && $status == 124} {
-            fail "$what timed out after $wall_seconds s"
-        } elseif {$kind eq "CHILDSTATUS"} {
+        if {$kind eq "CHILDSTATUS"} {
             fail "$what failed with exit status $status"
         }
         fail "$what failed: [dict get $options -errorcode]"

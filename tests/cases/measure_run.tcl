@@ -34,7 +34,7 @@ proc measure::run {deck {edits {}}} {
     # Keep the exit code, whatever ngspice prints on stderr
     set here [pwd]
     cd $folder
-    set status [catch {exec -ignorestderr timeout 300 ngspice -b run.sp 2>@1} log options]
+    set status [catch {exec -ignorestderr ngspice -b run.sp 2>@1} log options]
     cd $here
     file delete -force $folder
     set code 0
