@@ -19,11 +19,12 @@ set_load 0.01 [get_ports {SELP* SELN*}]
 set_input_delay -clock clk -clock_fall -min 500 [get_ports {D*}]
 set_input_delay -clock clk -clock_fall -max 700 [get_ports {D*}]
 
-# RST_N and PD are asynchronous to CLK and get no input delay. PD also stops
-# the flops' clock through clock_gate, which is therefore not timed as a clock
-# gate. Released next to a CLK edge, PD can leave the first wake stage a cycle
-# late, which the count allows, or a code bit unsettled while PH1 still holds
-# every select in reset. The phases and selects drive switch gates with no
+# RST_N and PD are asynchronous to CLK and get no input delay. Both clear the
+# wake stages and the run flop. PD also stops the flops' clock through
+# clock_gate, which is therefore not timed as a clock gate. Released next to a
+# CLK edge, either one can leave the first wake stage a cycle late, which the
+# count allows, or a code bit unsettled while PH1 still holds every select in
+# reset. The phases and selects drive switch gates with no
 # capturing clock, so they get no output delay.
 
 # Break the phase loops at the PH2 feedback

@@ -4,6 +4,9 @@
 
 module jarcap_model_sweep;
 
+    // Rising CLK edges from RST_N rising to the first amplify
+    localparam int WAKE_EDGES = 4;
+
     real vdd = 1.8, vrefp = 1.3, vrefn = 0.3, vcm = 0.3;
     real out;
     logic clk = 1'b1;
@@ -48,8 +51,9 @@ module jarcap_model_sweep;
         if (file == 0) $fatal(1, "jarcap_model_sweep: cannot write %s", path);
         $fdisplay(file, "# code, OUT (V) at the end of amplify, from rtl/jarcap_dac_model.sv");
 
+        // Wait out the wake count that the reset started
         #200 rst_n = 1'b1;
-        @(posedge clk);
+        repeat (WAKE_EDGES) @(posedge clk);
         for (int k = 0; k < 256; k++) begin
             code = k[7:0];
             @(negedge clk);

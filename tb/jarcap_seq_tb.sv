@@ -13,12 +13,12 @@ module jarcap_seq_tb;
     localparam real RESET_SETTLE_NS = 5.0;
     localparam real CODE_SETTLE_NS = 10.0;
 
-    // Rising CLK edges that PD's release holds reset for
+    // Rising CLK edges that the release of PD or RST_N holds reset for
     localparam int  WAKE_EDGES = 4;
 
     // PD pulses below, and the first amplify phases that follow a finished wake count
-    localparam int  PD_PULSES = 10;
-    localparam int  WAKE_AMPLIFIES = 9;
+    localparam int  PD_PULSES = 12;
+    localparam int  WAKE_AMPLIFIES = 11;
 
     localparam real OUT_TOLERANCE = 1e-6;
     localparam int  RANDOM_CODES = 260;
@@ -69,14 +69,13 @@ module jarcap_seq_tb;
     // Clock at 1 MHz, high for reset
     always #(HALF_NS) clk = ~clk;
 
-    // Count the rising edges since PD fell, up to the wake count
-    // RST_N low with PD low fills the count, as it fills the sequencer's wake register.
-    int wake_edges = WAKE_EDGES;
+    // Count the rising edges since the later of PD falling and RST_N rising, up to the wake count
+    // RST_N low empties the count as PD high does, as both empty the sequencer's wake register.
+    int wake_edges = 0;
 
     always @(posedge pd) wake_edges = 0;
-    always @(negedge pd) if (rst_n === 1'b0) wake_edges = WAKE_EDGES;
-    always @(negedge rst_n) if (pd === 1'b0) wake_edges = WAKE_EDGES;
-    always @(posedge clk) if (pd === 1'b0 && wake_edges < WAKE_EDGES) wake_edges <= wake_edges + 1;
+    always @(negedge rst_n) wake_edges = 0;
+    always @(posedge clk) if (pd === 1'b0 && rst_n === 1'b1 && wake_edges < WAKE_EDGES) wake_edges <= wake_edges + 1;
 
     // Expect amplify after a rising edge with RST_N high, PD low and the wake count done,
     // on the code that D held at the falling edge
@@ -270,22 +269,26 @@ module jarcap_seq_tb;
         fail($sformatf("PH2 rose with PD %b, %0d rising edges into the wake count", pd, wake_edges));
 
     // Check the first amplify after each wake count
-    // It must start at a falling CLK edge at least four rising edges after PD fell, unless
-    // RST_N was low after PD fell, keep PH2 high to the end of the CLK low phase and end on
-    // the code captured at that falling edge.
+    // It must start at a falling CLK edge at least four rising edges after the later of PD
+    // falling and RST_N rising, whatever their order, keep PH2 high to the end of the CLK low
+    // phase and end on the code captured at that falling edge.
     int  wake_amplifies = 0;
-    int  rises_since_pd = 0;
+    int  rises_since_release = 0;
     bit  wake_pending = 1'b0;
-    bit  reset_in_wake = 1'b0;
 
     always @(posedge pd) wake_pending = 1'b0;
     always @(negedge pd) begin
         wake_pending = 1'b1;
-        rises_since_pd = 0;
-        reset_in_wake = (rst_n !== 1'b1);
+        rises_since_release = 0;
     end
-    always @(negedge rst_n) if (pd === 1'b0) reset_in_wake = 1'b1;
-    always @(posedge clk) if (pd === 1'b0) rises_since_pd++;
+    always @(negedge rst_n) rises_since_release = 0;
+    always @(posedge rst_n) rises_since_release = 0;
+    always @(posedge clk) if (pd === 1'b0 && rst_n === 1'b1) rises_since_release++;
+
+    // Check that every amplify, after a wake or a reset alone, follows a whole count
+    always @(negedge ph1e) if (armed && rises_since_release < WAKE_EDGES)
+        fail($sformatf("amplify began %0d rising edges after PD fell or RST_N rose, fewer than %0d",
+                       rises_since_release, WAKE_EDGES));
 
     always @(negedge ph1e) if (armed && wake_pending) begin
         realtime start;
@@ -297,9 +300,6 @@ module jarcap_seq_tb;
         if (clk !== 1'b0 || start - clk_fall > SETTLE_STEP_NS)
             fail($sformatf("first amplify after the wake count began %0.3f ns after the falling CLK edge",
                            start - clk_fall));
-        if (!reset_in_wake && rises_since_pd < WAKE_EDGES)
-            fail($sformatf("first amplify after the wake count began after %0d rising edges, fewer than %0d",
-                           rises_since_pd, WAKE_EDGES));
         #(HALF_NS - 1.0);
         code = code_expected;
         target = expected_out(code);
@@ -309,12 +309,8 @@ module jarcap_seq_tb;
         if (!(out - target <= OUT_TOLERANCE && target - out <= OUT_TOLERANCE))
             fail($sformatf("OUT %.9f V at the end of the first amplify after the wake count, expected %.9f V for code %0d",
                            out, target, code));
-        if (reset_in_wake)
-            $display("first amplify after the wake count from %0.3f ns, %0d rising edges after PD fell, RST_N low since, code %0d",
-                     start, rises_since_pd, code);
-        else
-            $display("first amplify after the wake count from %0.3f ns, %0d rising edges after PD fell, code %0d",
-                     start, rises_since_pd, code);
+        $display("first amplify after the wake count from %0.3f ns, %0d rising edges after the last release, code %0d",
+                 start, rises_since_release, code);
     end
 
     // Check OUT for NaN at every change
@@ -428,6 +424,14 @@ module jarcap_seq_tb;
         set_input(201700.0, "PD", 1'b0, "PD low in a low phase");
         set_input(210002.0, "PD", 1'b1, "PD high between PH2 and PH1 leaving amplify");
         set_input(211250.0, "PD", 1'b0, "PD low");
+        set_input(220250.0, "PD", 1'b1, "PD high with RST_N");
+        set_input(220250.0, "RST_N", 1'b0, "RST_N low with PD");
+        set_input(222948.0, "PD", 1'b0, "PD low 2 ns before RST_N rises, 52 ns before a rising edge");
+        set_input(222950.0, "RST_N", 1'b1, "RST_N high");
+        set_input(240250.0, "PD", 1'b1, "PD high with RST_N");
+        set_input(240250.0, "RST_N", 1'b0, "RST_N low with PD");
+        set_input(242948.0, "RST_N", 1'b1, "RST_N high 2 ns before PD falls, 52 ns before a rising edge");
+        set_input(242950.0, "PD", 1'b0, "PD low");
     end
 
     // Drive the codes, D changing on the rising edge
@@ -439,6 +443,9 @@ module jarcap_seq_tb;
 
         #100;
         armed = 1'b1;
+
+        // Wait out the wake count that the first reset started
+        repeat (WAKE_EDGES) @(posedge clk);
         $display("jarcap_seq_tb: %0d directed codes", directed.size());
         foreach (directed[k]) begin
             @(posedge clk);

@@ -71,6 +71,9 @@ foreach runs $opt(runs) {
         }
         lassign [run_seconds $folder] start end
         lappend seconds($bench) [expr {$end - $start}]
+        if {![info exists longest] || $end - $start > [lindex $longest 0]} {
+            set longest [list [expr {$end - $start}] "$bench [file tail $folder]"]
+        }
         if {![info exists first($config)] || $start < $first($config)} {
             set first($config) $start
         }
@@ -96,6 +99,7 @@ foreach bench [lsort [array names seconds]] {
 lappend lines "| all | $count | | $total |"
 lappend lines ""
 lappend lines [format "Total: %.1f CPU-minutes in %d runs." [expr {$total / 60.0}] $count]
+lappend lines [format "Longest run: %d s (%s)." {*}$longest]
 
 # Add the wall-clock spans of the configurations, which run one after another
 # A span runs from the first command file to the last log of the configuration's runs.
@@ -126,8 +130,9 @@ lappend head "Each run is one ngspice process on one thread, or one command benc
 lappend head "from its command file to the last write of its log, so a figure is wall-clock time and an upper bound on its CPU"
 lappend head "time. Extraction, the DRC and LVS tools, and the build of the sequencer and the array before the sign-off runs are"
 lappend head "not counted. The wall-clock line adds, for each configuration, the span from its first run to the end of its"
-lappend head "last, because the configurations run one after another. The limits are 160 CPU-minutes and 30 minutes of"
-lappend head "wall-clock time for the whole CI run. The same table is printed at the end of every `make test`."
+lappend head "last, because the configurations run one after another. The plan allows the whole CI run 80 CPU-minutes before"
+lappend head "the op-amp, bias and switches are drawn and 110 with them, no single run over 300 s, and aims at 30 minutes of"
+lappend head "wall-clock time. The same table is printed at the end of every `make test`."
 lappend head ""
 set channel [open $opt(out) w]
 puts $channel [join [concat $head $lines] \n]

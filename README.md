@@ -109,15 +109,15 @@ the layout fault (tests/faults/array_bit_swap.patch, which draws two B2 units on
 | VREFP, VREFN | input | 1.3 V and 0.3 V references |
 | VCM | input | summing-node common mode, 0.3 V, equal to VREFN |
 | CLK | input | 1 MHz, reset phase while high, amplify while low |
-| RST_N | input | low: reset phase held with code 0, so OUT = VCM |
-| PD | input | high: powered down, asynchronously to CLK, with OUT tied to VCM; after PD falls, amplify waits four rising CLK edges (the wake count) |
+| RST_N | input | low: reset phase held with code 0, so OUT = VCM; empties the wake count |
+| PD | input | high: powered down, asynchronously to CLK, with OUT tied to VCM; empties the wake count |
 | D7..D0 | input | code, captured on the falling edge of CLK. Change D on the rising edge. Over its whole slew range at ss, 1.60 V, -40 C, the code flop's Liberty asks at most 3.0 ns of setup and 2.5 ns of hold to that edge. |
 | OUT | output | VREFN + code/256 x (VREFP - VREFN), valid at the end of amplify, into 2 pF |
 
-Amplify starts only at a falling CLK edge that follows a rising one after RST_N rises, so the first amplify phase
-is always whole. After PD falls, it starts at the falling edge after the fourth rising edge, which gives the bias
-and the op-amp time to start. RST_N low ends the wake count, so hold RST_N high across PD, or keep it low for the
-wake count after PD falls. In power-down only the ramp bias on VREFN draws current (datasheet, Power-down).
+After the later of PD falling and RST_N rising, the sequencer holds reset for four rising CLK edges (the wake count)
+and starts amplify at the falling edge after the fourth, so the first amplify phase is always whole and the bias and
+the op-amp have time to start. PD and RST_N may be released in either order and with any skew. In power-down only
+the ramp bias on VREFN draws current (datasheet, Power-down).
 
 ## Phases
 

@@ -51,7 +51,7 @@ and take a code-dependent charge. The ramp keeps S above 50 mV: in the settle be
 | VREFN | input | 0.3 V reference, through 1 kOhm |
 | VCM | input | summing-node common mode, 0.3 V, equal to VREFN, through 1 kOhm |
 | CLK | input | 1 MHz, 50 % duty. High: reset. Low: amplify |
-| RST_N | input | low holds the reset phase with code 0, so OUT = VCM |
+| RST_N | input | low holds the reset phase with code 0, so OUT = VCM, and empties the wake count |
 | PD | input | high powers the DAC down, asynchronously to CLK; OUT is then tied to VCM |
 | D7..D0 | input | code, captured on the falling edge of CLK |
 | OUT | output | VREFN + code/256 x (VREFP - VREFN), valid at the end of amplify, into a 2 pF load |
@@ -59,8 +59,9 @@ and take a code-dependent charge. The ramp keeps S above 50 mV: in the settle be
 Change D on the rising edge of CLK. Over its whole slew range at ss, 1.60 V, -40 C, the code flop's Liberty asks at
 most 3.0 ns of setup and 2.5 ns of hold to the falling edge. The routed sequencer is timed with D settling within
 200 ns of the rising edge, at the flow's slow and fast corners with a 5 % derate, and its slacks are in the
-performance table. After RST_N rises, amplify starts only at a falling
-CLK edge that follows a rising one, so the first amplify phase is always whole.
+performance table. After RST_N rises, the sequencer holds reset for four rising CLK edges (the wake count) and
+starts amplify at the next falling edge, so the first amplify phase is always whole. At 1 MHz the first amplify
+after a reset therefore starts 3.5 to 4.5 us after RST_N rises.
 
 ## Power-down
 
@@ -72,11 +73,11 @@ the ramp bias on VREFN keeps running (about 0.2 uA at tt), so that its 7 pF deco
 wake. Entering power-down in the middle of amplify is safe, because the next reset rebuilds the charge on C_F.
 
 After PD falls, the sequencer holds reset for four rising CLK edges (the wake count) and starts amplify at the next
-falling edge, so the first amplify after a sleep is whole. The first stage of the count takes PD's release, so a
-release close to a rising edge can add one clock. The bias restarts as it does from a supply ramp, and the op-amp
-settles in the reset phases of the count. Hold RST_N high across PD, or keep it low for at least the wake count
-after PD falls: RST_N low sets the count to its end, so that a reset alone always leaves the sequencer in a known
-state, and a reset that overlaps the count ends it.
+falling edge, so the first amplify after a sleep is whole. PD high and RST_N low both empty the count, so it starts
+at the later of PD falling and RST_N rising. The power manager may therefore release the two from separate pins in
+either order and with any skew, and a reset alone leaves every flop in a known state. The first stage of the count
+takes the release, so a release close to a rising edge can add one clock. The bias restarts as it does from a supply
+ramp, and the op-amp settles in the reset phases of the count.
 
 The power-down current and the wake figures are in the performance table below. In the power-down current bench CLK
 keeps running at 1 MHz. In the wake bench PD rises in the middle of an amplify phase at code 255, stays high for 2.1

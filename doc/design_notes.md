@@ -134,6 +134,19 @@ RST_N behaves as before. A reset that overlaps the count ends it, so RST_N must 
 count has passed (datasheet, Power-down). The stages are kit dfbbp_1 flops, because read_slang cannot infer a flop
 with both a set and a clear.
 
+**Wake count cut short by RST_N (DR25).** With the register filled by RST_N low, PD and RST_N asserted together
+for 2.75 us and PD released 2 ns before RST_N rose, 50 ns before a rising CLK edge, skipped the count: RST_N filled
+the register once PD was low, amplify started 0.56 us after PD fell, before the bias had settled, and OUT at its end
+was 0.86 LSB low at ss_cold (held-out power-down deck of the landed design, extracted array, schematic blocks). A
+power manager that drives PD and RST_N from separate pins cannot promise their order. RST_N low now empties the
+register and clears the run flop, as PD high does, so the count starts at the later of the two releases in either
+order, and a reset alone still leaves every flop known. The stages became kit dfrtp_1 flops, with a clear only.
+Every reset now waits the count as well, so the first amplify after RST_N rises comes 3.5 to 4.5 us later at 1 MHz.
+The Icarus bench's own count model followed the old register (it refilled on RST_N and excused a reset during the
+wake from the four-edge check), so it passed either design (DR30). It now empties its count on RST_N, checks every
+amplify against four rising edges after the last release, and drives PD released 2 ns before RST_N and the reverse.
+tests/faults/wake_count_filled.patch restores the filled register and fails the logic bench.
+
 **Isolation cell from abc.** abc mapped RST_N & ~PD to sky130_fd_sc_hd__lpflow_isobufsrc_1, a power-gating isolation
 cell. Synthesis now keeps every lpflow cell out (`-dont_use sky130_fd_sc_hd__lpflow_*` for dfflibmap and abc), as
 the flow's own platform does, and the gate is an ordinary nor2b_1.
