@@ -86,12 +86,12 @@ test: $(ROUTED_NETLIST) $(ARRAY_GDS) tcltests | check-tools
 # EXTRA_JOBS sets how many runs go at once, one ngspice thread each.
 EXTRA_DIR = $(or $(EXTRA_OUT),build/extra)
 EXTRA_JOBS ?= 2
-.PHONY: crossings mismatch blocks noise plots
+.PHONY: crossings mismatch blocks noise plots harness
 
 # Run the short benches once at each crossing
 crossings: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
-	set -o pipefail; signoff sim bench/extra/crossings.toml pm startup settle seq_gaps wake pd_current \
+	set -o pipefail; signoff sim bench/extra/crossings.toml pm startup settle seq_gaps wake wake_skew pd_current \
 	  --corner ss_hot,ff_cold,ff_hot_low,ss_rc_low,ss_rc_low_fast,ff_rc_high,ff_rc_high_slow \
 	  -j $(EXTRA_JOBS) --out $(EXTRA_DIR)/crossings 2>&1 | tee $(EXTRA_DIR)/crossings.log
 
@@ -100,6 +100,13 @@ mismatch: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
 	set -o pipefail; signoff sim bench/extra/mismatch.toml settle pm psrr \
 	  -j $(EXTRA_JOBS) --out $(EXTRA_DIR)/mismatch 2>&1 | tee $(EXTRA_DIR)/mismatch.log
+
+# Run code128 without mismatch and agree's transistor side on the routed sequencer, beside code128 on the phase
+# harness, and print the routed edge times that bench/phase_harness.spice copies
+harness: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
+	@mkdir -p $(EXTRA_DIR)
+	set -o pipefail; signoff sim bench/extra/harness_check.toml harness_edges code128 code128_routed agree_routed \
+	  --corner tt,ss_cold,ff_hot --samples 0 -j $(EXTRA_JOBS) --out $(EXTRA_DIR)/harness 2>&1 | tee $(EXTRA_DIR)/harness.log
 
 # Run the block decks of the reset switch and the supply currents
 blocks: $(ARRAY_GDS) | check-tools

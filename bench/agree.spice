@@ -1,22 +1,15 @@
-* Jarcap agreement: the whole DAC on transistors, one code a clock
+* Jarcap agreement: the analog core from the phase harness, one code a clock
 
-* The code sources d7_in to d0_in come from bench/agree.tcl, one step a rising CLK edge.
+* The code sources code7 to code0 come from bench/agree.tcl, one step a CLK fall.
 .include spice/jarcap_dac.spice
-.include build/flow/jarcap_seq.spice
 .include bench/harness.spice
+.include bench/phase_harness.spice
 
-* Supplies
+* Supply
 Vdd vdd 0 {vdd}
-Vbuf vbuf 0 {vdd}
 
-* Clock high for reset, low for amplify; codes change on the rising edge
-Vclk clk_in clk_first pulse({vdd} 0 500n 1n 1n 499n 1u)
-* Hold CLK low for the first 250 ns, so that RST_N is released before a rising edge
-Vclk_first clk_first 0 pwl(0 {-vdd} 250n {-vdd} 251n 0)
-Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
-Vpd pd_in 0 0
-
-Xh vdd vbuf clk_in rst_in pd_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in out jarcap_harness
+* Reset until 500 ns, then amplify while CLK is low, one code a clock
+Xh vdd code7 code6 code5 code4 code3 code2 code1 code0 out jarcap_phase_harness
 
 .control
 save v(out)

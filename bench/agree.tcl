@@ -10,8 +10,8 @@ model::main {
     # Measure the blocks for the model at this corner
     set params [model::measure $folder]
 
-    # Write the code sources, one code a clock from the rising edge at k us
-    # Each bit holds its level until the next rising edge, with 1 ns edges.
+    # Write the code sources, one code a clock, captured at the CLK fall at k + 0.5 us
+    # Each bit moves phase_code after the fall, as the code register's output does in the routed sequencer.
     set sources {}
     foreach bit {7 6 5 4 3 2 1 0} {
         set points [list 0 [expr {([lindex $codes 0] >> $bit) & 1 ? "{vdd}" : 0}]]
@@ -19,22 +19,23 @@ model::main {
         for {set k 1} {$k < [llength $codes]} {incr k} {
             set next [expr {([lindex $codes $k] >> $bit) & 1 ? "{vdd}" : 0}]
             if {$next ne $level} {
-                lappend points ${k}u $level [format "%d.001u" $k] $next
+                lappend points "{${k}.5u + phase_code - phase_edge/2}" $level "{${k}.5u + phase_code + phase_edge/2}" $next
                 set level $next
             }
         }
-        lappend sources "Vd$bit d${bit}_in 0 pwl([join $points])"
+        lappend sources "Vcode$bit code$bit 0 pwl([join $points])"
     }
     set clocks [llength $codes]
 
     # Include the kit's cells
     set cells [model::kit_cells]
-    set body [join [list ".include $cells" {*}$sources \
+    # The sources follow the deck, which defines phase_code and phase_edge
+    set body [join [list ".include $cells" \
         ".control" "set agree_stop = ${clocks}u" "let agree_clocks = $clocks" ".endc" \
-        ".include bench/agree.spice"] \n]
+        ".include bench/agree.spice" {*}$sources] \n]
 
-    # Run the whole DAC on transistors
-    model::say "whole DAC on transistors at [llength $codes] codes"
+    # Run the analog core on transistors from the phase harness
+    model::say "analog core on transistors from the phase harness at [llength $codes] codes"
     set log [model::ngspice $folder transistors $body]
     set transistors {}
     foreach line [split $log \n] {

@@ -1,20 +1,16 @@
 Jarcap code-128 error after auto-zero: one reset and one amplify
 .include spice/jarcap_dac.spice
-.include build/flow/jarcap_seq.spice
 .include bench/harness.spice
+.include bench/phase_harness.spice
 
-* Supplies
+* Supply
 Vdd vdd 0 {vdd}
-Vbuf vbuf 0 {vdd}
 
-* Reset until 500 ns, then amplify at code 128 until the rising edge at 1 us
-Vclk clk_in 0 pwl(0 0 250n 0 251n {vdd} 500n {vdd} 501n 0 1u 0 1.001u {vdd})
-Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
-Vpd pd_in 0 0
-Vone one_in 0 {vdd}
-Vzero zero_in 0 0
+* Reset until 500 ns, then amplify code 128 until the rising edge at 1 us
+Vone one 0 pwl(0 0 {500n + phase_code - phase_edge/2} 0 {500n + phase_code + phase_edge/2} {vdd})
+Vzero zero 0 0
 
-Xh vdd vbuf clk_in rst_in pd_in one_in zero_in zero_in zero_in zero_in zero_in zero_in zero_in out jarcap_harness
+Xh vdd one zero zero zero zero zero zero zero out jarcap_phase_harness
 
 .control
 save v(out) v(xh.vcm)

@@ -1,4 +1,4 @@
-Jarcap function: codes 0 1 64 127 128 192 254 255, one per clock
+Jarcap function: codes 0 1 15 51 85 127 128 255, one per clock
 .include spice/jarcap_dac.spice
 .include build/flow/jarcap_seq.spice
 .include bench/harness.spice
@@ -7,26 +7,37 @@ Jarcap function: codes 0 1 64 127 128 192 254 255, one per clock
 Vdd vdd 0 {vdd}
 Vbuf vbuf 0 {vdd}
 
-* Clock high for reset, low for amplify; codes change on the rising edge
-Vclk clk_in clk_first pulse({vdd} 0 500n 1n 1n 499n 1u)
-* Hold CLK low for the first 250 ns, so that RST_N is released before a rising edge
-Vclk_first clk_first 0 pwl(0 {-vdd} 250n {-vdd} 251n 0)
-Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
+* One data bit over the eight clocks, w0 to w7, changing on the rising edges at 1 us to 7 us
+.subckt function_bit D w0=0 w1=0 w2=0 w3=0 w4=0 w5=0 w6=0 w7=0
+Vbit D 0 pwl(0 {w0*vdd} 1u {w0*vdd} 1.001u {w1*vdd} 2u {w1*vdd} 2.001u {w2*vdd} 3u {w2*vdd} 3.001u {w3*vdd}
++ 4u {w3*vdd} 4.001u {w4*vdd} 5u {w4*vdd} 5.001u {w5*vdd} 6u {w5*vdd} 6.001u {w6*vdd} 7u {w6*vdd}
++ 7.001u {w7*vdd})
+.ends function_bit
+
+* Start with reset and the wake count, then amplify from 500 ns at 1 MHz
+Xstart clk_in rst_in jarcap_bench_start
 Vpd pd_in 0 0
-Vd7 d7_in 0 pwl(0 0 4u 0 4.001u {vdd})
-Vd6 d6_in 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 5u 0 5.001u {vdd})
-Vd5 d5_in 0 pwl(0 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd})
-Vd4 d4_in 0 pwl(0 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd})
-Vd3 d3_in 0 pwl(0 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd})
-Vd2 d2_in 0 pwl(0 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd})
-Vd1 d1_in 0 pwl(0 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd})
-Vd0 d0_in 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0 7u 0 7.001u {vdd})
+
+* Codes 0 1 15 51 85 127 128 255, so every bit has its own pattern
+Xd7 d7_in function_bit w6=1 w7=1
+Xd6 d6_in function_bit w4=1 w5=1 w7=1
+Xd5 d5_in function_bit w3=1 w5=1 w7=1
+Xd4 d4_in function_bit w3=1 w4=1 w5=1 w7=1
+Xd3 d3_in function_bit w2=1 w5=1 w7=1
+Xd2 d2_in function_bit w2=1 w4=1 w5=1 w7=1
+Xd1 d1_in function_bit w2=1 w3=1 w5=1 w7=1
+Xd0 d0_in function_bit w1=1 w2=1 w3=1 w4=1 w5=1 w7=1
 
 Xh vdd vbuf clk_in rst_in pd_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in out jarcap_harness
 
 .control
-save v(out) v(xh.xdut.s)
-tran 5n 8u
+save v(out) v(xh.clk) v(xh.xdut.ph2)
+tran 5n 8.02u
+
+* Hand OUT, CLK at the DAC pin and PH2 to the measurement
+let function_out = v(out)
+let function_clk = v(xh.clk)
+let function_ph2 = v(xh.xdut.ph2)
 .endc
 .include bench/measure/function.spice
 .end

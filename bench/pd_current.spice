@@ -17,13 +17,16 @@ Vzero zero_in 0 0
 Xh vdd vbuf clk_in rst_in pd_in one_in zero_in one_in zero_in one_in zero_in one_in zero_in out jarcap_harness
 
 .control
-save i(vdd)
+save i(vdd) v(xh.clk) v(xh.pd) v(xh.xdut.ph2)
 tran 5n 4u
 
-* Hand the supply current to the measurement
+* Hand the supply current, the DAC's CLK and PD, and PH2 to the measurement
 * The mean is taken from 2 us, because an operating point that fails falls back to a transient one and
 * leaves the first microsecond unsettled.
 let pd_supply = i(vdd)
+let pd_clk = v(xh.clk)
+let pd_pd = v(xh.pd)
+let pd_ph2 = v(xh.xdut.ph2)
 .endc
 .include bench/measure/pd_current.spice
 .end

@@ -1,26 +1,29 @@
-Jarcap sequencer phase gaps
+Jarcap sequencer phase gaps and selects
 .include build/flow/jarcap_seq.spice
+.include bench/harness.spice
 
 * Supply the sequencer and the input buffers apart
 Vdd vdd 0 {vdd}
 Vbuf vbuf 0 {vdd}
 
-* Drive clock and reset, and hold PD low
-* RST_N rises at 200 ns, so the enable is set at the 1 us rising edge and the
-* low phase at 0.5 us stays in reset.
-Vclk clk_in 0 pulse({vdd} 0 500n 1n 1n 499n 1u)
-Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
+* Start with reset and the wake count, then amplify from 500 ns at 1 MHz, with PD low
+Xstart clk_in rst_in jarcap_bench_start
 Vpd pd_in 0 0
 
-* Step the code through 0x3C, 0xB5, 0x6A and 0xFF on the rising CLK edges
-Vd7 d7_in 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd})
-Vd6 d6_in 0 pwl(0 0 1u 0 1.001u 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u {vdd})
-Vd5 d5_in 0 pwl(0 {vdd} 1u {vdd} 1.001u {vdd} 2u {vdd} 2.001u {vdd} 3u {vdd} 3.001u {vdd})
-Vd4 d4_in 0 pwl(0 {vdd} 1u {vdd} 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd})
-Vd3 d3_in 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u {vdd})
-Vd2 d2_in 0 pwl(0 {vdd} 1u {vdd} 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd})
-Vd1 d1_in 0 pwl(0 0 1u 0 1.001u 0 2u 0 2.001u {vdd} 3u {vdd} 3.001u {vdd})
-Vd0 d0_in 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd})
+* One data bit over the four amplify phases, w1 to w4, changing on the rising edges at 1 us to 3 us
+.subckt gaps_bit D w1=0 w2=0 w3=0 w4=0
+Vbit D 0 pwl(0 {w1*vdd} 1u {w1*vdd} 1.001u {w2*vdd} 2u {w2*vdd} 2.001u {w3*vdd} 3u {w3*vdd} 3.001u {w4*vdd})
+.ends gaps_bit
+
+* Walk the code through 0x55, 0x33, 0x0F and 0x80, so every bit is 0 and 1 in a pattern of its own
+Xd7 d7_in gaps_bit w4=1
+Xd6 d6_in gaps_bit w1=1
+Xd5 d5_in gaps_bit w2=1
+Xd4 d4_in gaps_bit w1=1 w2=1
+Xd3 d3_in gaps_bit w3=1
+Xd2 d2_in gaps_bit w1=1 w3=1
+Xd1 d1_in gaps_bit w2=1 w3=1
+Xd0 d0_in gaps_bit w1=1 w2=1 w3=1
 
 * Buffer the inputs through kit cells
 Xb_clk clk_in 0 0 vbuf vbuf clk sky130_fd_sc_hd__buf_2
@@ -62,21 +65,18 @@ Cseln1 seln1 0 10f
 Cseln0 seln0 0 10f
 
 .control
+* Cap the step at 5 ns rather than 1 ns, which costs a sixth more. The cell edges set the step near every edge, and
+* the gaps read within 2 ps of the 1 ns runs.
 save i(vdd) v(vdd) v(clk) v(ph1e) v(ph1) v(ph2) v(xdut.ph2d)
++ v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(selp7) v(selp6) v(selp5) v(selp4) v(selp3) v(selp2) v(selp1) v(selp0)
 + v(seln7) v(seln6) v(seln5) v(seln4) v(seln3) v(seln2) v(seln1) v(seln0)
-tran 1n 4.2u
+tran 5n 4.1u
 
-* Average the supply current over three whole periods
-meas tran iavg avg i(vdd) from=1u to=4u
-let idd_ua = -iavg * 1e6
-echo "idd_ua = $&idd_ua"
-
-* Hand PH2D and the amplify phases to the measurement
-* The CLK fall at 0.5 us is still in reset, so the three amplify phases start at the second.
+* Hand PH2D, the supply current and the number of amplify phases to the measurement
 let gaps_ph2d = v(xdut.ph2d)
-set gaps_phases = 3
-set gaps_skip = 1
+let gaps_current = i(vdd)
+set gaps_phases = 4
 .endc
 .include bench/measure/seq_gaps.spice
 .end

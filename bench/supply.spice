@@ -7,23 +7,25 @@ Jarcap supply current, clocked at 1 MHz
 Vdd vdd 0 {vdd}
 Vbuf vbuf 0 {vdd}
 
-* Clock with alternating codes 85 and 170, so every bit switches
-Vclk clk_in clk_first pulse({vdd} 0 500n 1n 1n 499n 1u)
-* Hold CLK low for the first 250 ns, so that RST_N is released before a rising edge
-Vclk_first clk_first 0 pwl(0 {-vdd} 250n {-vdd} 251n 0)
-Vrst rst_in 0 pwl(0 0 200n 0 201n {vdd})
+* Start with reset and the wake count, then amplify from 500 ns at 1 MHz
+Xstart clk_in rst_in jarcap_bench_start
 Vpd pd_in 0 0
+
+* Alternate codes 85 and 170 on the rising edges, so every bit switches
 Vodd odd_in 0 pulse(0 {vdd} 0 1n 1n 999n 2u)
 Veven even_in 0 pulse({vdd} 0 0 1n 1n 999n 2u)
 
 Xh vdd vbuf clk_in rst_in pd_in odd_in even_in odd_in even_in odd_in even_in odd_in even_in out jarcap_harness
 
 .control
-save i(vdd) v(out)
-tran 5n 6u
+save i(vdd) v(out) v(xh.clk) v(xh.xdut.ph2)
+tran 5n 5.1u
 
-* Hand the supply current to the measurement
+* Hand the supply current, CLK at the DAC pin and PH2 to the measurement, with four periods after the first amplify
 let supply_current = i(vdd)
+let supply_clk = v(xh.clk)
+let supply_ph2 = v(xh.xdut.ph2)
+set supply_periods = 4
 .endc
 .include bench/measure/supply.spice
 .end

@@ -5,7 +5,9 @@ The plan was reviewed before design work by readers who had no part in it and wh
 hand. The table keeps each finding, its fix and the test or run that covers it. A second reading of the plan added
 the cases R1 to R4 below it, and a reading of the landed schematic design with its waveforms added DR10 to DR16.
 A third reading, of the plan for power-down, the drawn op-amp, bias and switches and the assembled macro, added
-DR17 to DR24. DR22 and DR23 come from one operating point each, and the others of that reading are estimates.
+DR17 to DR24. DR22 and DR23 come from one operating point each, and the others of that reading are estimates. A
+fourth reading, of a fresh-clone CI run on another machine and of the plan for the phase harness and the wake count,
+added DR25 to DR30. DR25 and DR26 come from runs of the landed design, and DR27 to DR30 are estimates.
 The figures in the failing-case column are the readers' hand estimates, not results of a run, except in DR10 and
 DR11, which come from runs of the schematic benches. The runs that cover each case are named in the last column, and
 their figures are in the README and doc/datasheet.md.
@@ -234,3 +236,52 @@ their figures are in the README and doc/datasheet.md.
        shown not to decide the first amplify after wake.
      - wake at every corner (row wake_error, code 255) and pd_current; the drifting nodes and why none decides the
        first amplify are in doc/design_notes.md.
+   * - DR25
+     - PD and RST_N asserted together, PD released 2 ns before RST_N rose and 50 ns before a rising CLK edge: RST_N
+       low filled the wake count once PD was low, so amplify started 0.56 us after PD fell, before the bias had
+       settled, and OUT at its end was 0.86 LSB low at ss_cold.
+     - serious
+     - RST_N low empties the wake count and clears the run flop, as PD high does, so the count starts at the later of
+       the two releases in either order and at any skew, and every reset waits the count too.
+     - @@WAKE@@
+   * - DR26
+     - A fresh clone of the power-down design failed CI on another 8-core machine: the project's own 900 s time-out
+       cut agree's transistor run at every corner, and the CPU table read 348.6 CPU-minutes against 140.4.
+     - serious
+     - No script of the project sets a wall-clock limit (signoff's own bench limit ends a hung run, and loops are
+       bounded by count). code128 and agree's transistor side run on the phase harness, ripple is shortened (DR28),
+       and the CPU table prints its longest run.
+     - @@CPU@@
+   * - DR27
+     - On the phase harness no transistor row passes each data bit through the routed sequencer's port list and code
+       register, and function's old codes held bits 1 to 5 equal, so a D1 and D2 swap in the routed netlist's port
+       list would pass every row.
+     - serious
+     - function runs codes 0 1 15 51 85 127 128 255, which give each bit its own pattern, and seq_gaps walks each bit
+       on the routed netlist and counts every SELP and SELN level that differs from D in an amplify phase.
+     - @@DR27@@
+   * - DR28
+     - The budget does not close by the harness alone: ripple took 410 to 431 s a run for three 3 us transients, and
+       the drawn ramp sources will double a harness deck's work.
+     - serious
+     - ripple judges one amplify for each ripple timing, so each transient ends after it. The drawn-block budget is
+       110 CPU-minutes, with one harness code128 run and one function run timed on the first extraction.
+     - @@DR28@@
+   * - DR29
+     - With a count that RST_N empties, measurements that take CLK falls by index time the wrong phase: settle would
+       read 437 to 576 ns with early count edges, wake could raise PD in reset and pass, and ripple's and supply's
+       windows could cover reset-only periods.
+     - serious
+     - Every measurement finds its amplify from the CLK fall just before PH2 rises and fails when a judged window
+       holds no PH2 pulse. The benches that do not judge the wake give the count three early CLK pulses after RST_N
+       rises, ending on their first ordinary rising edge, so what they judge still follows a whole 500 ns reset. The
+       wake bench fails unless PH2 is high when PD rises, and the model sweep waits out the count.
+     - @@DR29@@
+   * - DR30
+     - The Icarus bench refilled its own count model on RST_N and excused a reset during the wake from the four-edge
+       check, so it passed a count filled or emptied by RST_N alike.
+     - serious
+     - The bench's count model is emptied by RST_N, every amplify is checked against four rising edges after the last
+       release of PD or RST_N, and the bench releases PD 2 ns before RST_N and the reverse.
+     - logic bench (row logic_bench, 0 failures) and the planted fault tests/faults/wake_count_filled.patch, which
+       restores the filled count and is caught by the logic bench.

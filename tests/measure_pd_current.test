@@ -43,9 +43,28 @@ test measure-pd-current-7 {samples that start after the window are refused} -bod
     measure::refused $result "no samples over the whole window" {pd_current_ua}
 } -result ok
 
-test measure-pd-current-8 {missing current vector is refused} -body {
-    set result [measure::run pd_current_pulses.spice {{^let pd_supply = .*$} {}}]
-    measure::refused $result "must be a vector of the current plot" {pd_current_ua}
+test measure-pd-current-8 {missing current, CLK, PD or PH2 vector is refused} -body {
+    set problems {}
+    foreach name {pd_supply pd_clk pd_pd pd_ph2} {
+        set result [measure::run pd_current_pulses.spice [list "^let $name = .*\$" {}]]
+        lappend problems [measure::refused $result "must be vectors of the current plot" {pd_current_ua}]
+    }
+    return $problems
+} -result {ok ok ok ok}
+
+test measure-pd-current-9 {CLK that stops inside the window is refused} -body {
+    set result [measure::run pd_current_pulses.spice {{clk_stop=10u} {clk_stop=2.7u}}]
+    measure::refused $result "not running" {pd_current_ua}
+} -result ok
+
+test measure-pd-current-10 {PD low for 20 ns inside the window is refused} -body {
+    set result [measure::run pd_current_pulses.spice {{pd_drop=10u} {pd_drop=3.3u}}]
+    measure::refused $result "PD is low between" {pd_current_ua}
+} -result ok
+
+test measure-pd-current-11 {PH2 pulse inside the window is refused} -body {
+    set result [measure::run pd_current_pulses.spice {{ph2_pulse=10u} {ph2_pulse=2.3u}}]
+    measure::refused $result "PH2 is high between" {pd_current_ua}
 } -result ok
 
 cleanupTests

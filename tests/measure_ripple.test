@@ -58,7 +58,8 @@ test measure-ripple-9 {missing clean run is refused} -body {
 } -result ok
 
 test measure-ripple-10 {ripple run without OUT is refused} -body {
-    set result [measure::run ripple_steps.spice {{^let ripple_out = v\(out\)(\nlet ripple_clk = v\(clk\)\nset ripple_runs = \( \$curplot)} {\1}}]
+    set edits {{^let ripple_out = v\(out\)(\n.*\n.*\n.*\nset ripple_runs = \( \$curplot)} {\1}}
+    set result [measure::run ripple_steps.spice $edits]
     measure::refused $result "lacks ripple_out" {disturb_mv disturb_settled_mv}
 } -result ok
 
@@ -70,6 +71,40 @@ test measure-ripple-11 {clean run that ends inside amplify is refused} -body {
 test measure-ripple-12 {ripple run shorter than the clean run is refused} -body {
     set result [measure::run ripple_steps.spice {{^(alterparam run=2\nreset\ntran 1n) 3.01u} {\1 2.9u}}]
     measure::refused $result "does not cover" {disturb_mv disturb_settled_mv}
+} -result ok
+
+test measure-ripple-13 {judged window without a PH2 pulse is refused} -body {
+    set result [measure::run ripple_steps.spice [ripple_params {ph2_third 5u}]]
+    measure::refused $result "no PH2 pulse in the amplify window from 2.5005" {disturb_mv disturb_settled_mv}
+} -result ok
+
+test measure-ripple-14 {ripple run without a PH2 pulse in a judged window is refused} -body {
+    set result [measure::run ripple_steps.spice [ripple_params {ph2_third {{run == 2 ? 5u : 2.51u}}}]]
+    measure::refused $result "no PH2 pulse in the ripple plot" {disturb_mv disturb_settled_mv}
+} -result ok
+
+test measure-ripple-15 {no VDD edge 20 ns before the end of amplify is refused} -body {
+    set late [measure::run ripple_steps.spice [ripple_params {edge1 400n}]]
+    set early [measure::run ripple_steps.spice [ripple_params {edge1 490n}]]
+    list [measure::refused $late "no ripple run puts its last VDD edge" {disturb_mv disturb_settled_mv}] \
+        [measure::refused $early "no ripple run puts its last VDD edge" {disturb_mv disturb_settled_mv}]
+} -result {ok ok}
+
+test measure-ripple-16 {both ripple runs at the same phase are refused} -body {
+    set result [measure::run ripple_steps.spice [ripple_params {edge2 479n}]]
+    measure::refused $result "at the same phase" {disturb_mv disturb_settled_mv}
+} -result ok
+
+test measure-ripple-17 {missing PH2 or VDD vector is refused} -body {
+    set clean [measure::run ripple_steps.spice {{^(let ripple_ph2 = v\(ph2\)\nset ripple_clean)} {set ripple_clean}}]
+    set vdd [measure::run ripple_steps.spice {{^let ripple_vdd = .*$} {}}]
+    list [measure::refused $clean "lacks ripple_out, ripple_clk or ripple_ph2" {disturb_mv disturb_settled_mv}] \
+        [measure::refused $vdd "lacks ripple_out, ripple_ph2 or ripple_vdd" {disturb_mv disturb_settled_mv}]
+} -result {ok ok}
+
+test measure-ripple-18 {one judged window, the last} -body {
+    set edits [concat {{^set ripple_from = 1u} {set ripple_from = 2u}} [ripple_params {bump22 1.6m}]]
+    measure::expect [measure::run ripple_steps.spice $edits] {disturb_mv 1.1 0.001 disturb_settled_mv 1.6 0.001}
 } -result ok
 
 cleanupTests

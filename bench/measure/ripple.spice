@@ -13,9 +13,9 @@ if $other ne 0
   echo "ripple: no clean plot $ripple_clean"
   quit 1
 end
-set inputs = "$?&ripple_out$?&ripple_clk"
-if $inputs ne 11
-  echo "ripple: the clean plot $ripple_clean lacks ripple_out or ripple_clk"
+set inputs = "$?&ripple_out$?&ripple_clk$?&ripple_ph2"
+if $inputs ne 111
+  echo "ripple: the clean plot $ripple_clean lacks ripple_out, ripple_clk or ripple_ph2"
   quit 1
 end
 let runs = 0
@@ -28,9 +28,14 @@ if runs < 2
 end
 
 * Find the amplify windows that start after ripple_from in the clean run
+* Each window runs from a CLK fall to the next CLK rise, and PH2 must rise within 100 ns of that fall.
 * Each edge time is preset negative, because a failed meas keeps its old value.
 * The loop stops at the last CLK fall, because sign-off rejects a log with a meas that found nothing.
 let clk_half = vecmax(ripple_clk) / 2
+let points = length(time)
+let later = time[1, points - 1]
+let ph2_high = ripple_ph2 gt clk_half
+let ph2_rises = ph2_high[1, points - 1] * (1 - ph2_high[0, points - 2])
 let tlast = -1
 meas tran tlast when ripple_clk=$&clk_half fall=last
 if tlast < 0
@@ -56,6 +61,11 @@ while (edge <= 100) & (tfall < tlast)
       echo "ripple: the clean run ends inside the amplify window from $&tfall s"
       quit 1
     end
+    let ph2_inside = floor(mean(ph2_rises * (later gt tfall) * (later lt tfall + 100n)) * (points - 1) + 0.5)
+    if ph2_inside < 1
+      echo "ripple: no PH2 pulse in the amplify window from $&tfall s"
+      quit 1
+    end
     let window_start[windows] = tfall
     let window_end[windows] = trise
     let windows = windows + 1
@@ -68,9 +78,10 @@ if windows < 1
 end
 
 * Sample the clean OUT 3 ns before CLK rises, and find where it last leaves 0.5 LSB of that sample
-* A window that never leaves the band is settled from CLK falling, so its start is the preset.
-let clean_end = vector(windows)
-let settled_start = vector(windows)
+* A window that never leaves the band is settled from CLK falling, so its start is the preset. Each vector
+* gets one spare entry, because ngspice refuses to index a vector of length one.
+let clean_end = vector(windows + 1)
+let settled_start = vector(windows + 1)
 let k = 0
 while k < windows
   let tstart = window_start[k]
@@ -93,6 +104,7 @@ end
 
 * Compare each ripple run with the clean run, window by window
 * Each sample and peak is preset to an impossible value, because a failed meas keeps its old value.
+* The last VDD edge before the end of each window is timed too, because one run must put it 20 ns before.
 foreach run $ripple_runs
   setplot $run
   strcmp other $curplot $run
@@ -100,20 +112,31 @@ foreach run $ripple_runs
     echo "ripple: no ripple plot $run"
     quit 1
   end
-  set inputs = "$?&ripple_out"
-  if $inputs ne 1
-    echo "ripple: the ripple plot $run lacks ripple_out"
+  set inputs = "$?&ripple_out$?&ripple_ph2$?&ripple_vdd"
+  if $inputs ne 111
+    echo "ripple: the ripple plot $run lacks ripple_out, ripple_ph2 or ripple_vdd"
     quit 1
   end
   let settled_start = {$ripple_clean}.settled_start
+  let window_start = {$ripple_clean}.window_start
   let stop = {$ripple_clean}.window_end
   let clean_end = {$ripple_clean}.clean_end
   let windows = {$ripple_clean}.windows
+  let half = {$ripple_clean}.clk_half
   let magnitude = abs(ripple_out - interpolate({$ripple_clean}.ripple_out))
+  let points = length(time)
+  let later = time[1, points - 1]
+  let vdd_mid = (vecmax(ripple_vdd) + vecmin(ripple_vdd)) / 2
+  let vdd_high = ripple_vdd gt vdd_mid
+  let vdd_edges = vdd_high[1, points - 1] * (1 - vdd_high[0, points - 2])
+  let vdd_edges = vdd_edges + vdd_high[0, points - 2] * (1 - vdd_high[1, points - 1])
   let end_worst = 0
   let settled_worst = 0
+  let lead_least = 1
+  let lead_most = 0
   let k = 0
   while k < windows
+    let tstart = window_start[k]
     let tsample = stop[k] - 3n
     let tsettled = settled_start[k]
     let vsample = 1e30
@@ -123,6 +146,26 @@ foreach run $ripple_runs
     if (vsample > 1e29) | (peak < 0)
       echo "ripple: the ripple plot $run does not cover the amplify window ending at $&tsample s"
       quit 1
+    end
+    let ph2_window = (time gt tstart) * (time lt tsample)
+    if vecmax(ripple_ph2 * ph2_window) < half
+      echo "ripple: no PH2 pulse in the ripple plot $run in the amplify window from $&tstart s"
+      quit 1
+    end
+    let tend = stop[k]
+    let crossings = floor(mean(vdd_edges * (later le tend)) * (points - 1) + 0.5)
+    if crossings < 1
+      echo "ripple: no VDD edge in the ripple plot $run before the amplify window ending at $&tend s"
+      quit 1
+    end
+    let tedge = -1
+    meas tran tedge when ripple_vdd=$&vdd_mid cross=$&crossings
+    let lead = tend - tedge
+    if lead < lead_least
+      let lead_least = lead
+    end
+    if lead > lead_most
+      let lead_most = lead
     end
     let change = abs(vsample - clean_end[k])
     if change > end_worst
@@ -135,11 +178,35 @@ foreach run $ripple_runs
   end
   let end_mv = end_worst * 1000
   let settled_mv = settled_worst * 1000
+  let lead_least_ns = lead_least * 1e9
+  let lead_most_ns = lead_most * 1e9
+  echo "ripple: $run, last VDD edge $&lead_least_ns to $&lead_most_ns ns before the end of amplify"
   echo "ripple: $run against $ripple_clean, end of amplify $&end_mv mV, settled $&settled_mv mV"
 end
 
-* Figures: the worst of every run
+* Check that one run puts a VDD edge 20 ns before the end of every amplify, and that another does not
 setplot $ripple_clean
+let late_runs = 0
+let other_runs = 0
+foreach run $ripple_runs
+  let lead_least_ns = {$run}.lead_least_ns
+  let lead_most_ns = {$run}.lead_most_ns
+  if (lead_least_ns >= 15) & (lead_most_ns <= 25)
+    let late_runs = late_runs + 1
+  else
+    let other_runs = other_runs + 1
+  end
+end
+if late_runs < 1
+  echo "ripple: no ripple run puts its last VDD edge 15 to 25 ns before the end of every amplify"
+  quit 1
+end
+if other_runs < 1
+  echo "ripple: every ripple run puts its VDD edges at the same phase"
+  quit 1
+end
+
+* Figures: the worst of every run
 let disturb_mv = 0
 let disturb_settled_mv = 0
 foreach run $ripple_runs
