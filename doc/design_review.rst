@@ -243,7 +243,10 @@ their figures are in the README and doc/datasheet.md.
      - serious
      - RST_N low empties the wake count and clears the run flop, as PD high does, so the count starts at the later of
        the two releases in either order and at any skew, and every reset waits the count too.
-     - @@WAKE@@
+     - wake (PD released 2 ns before RST_N, then both together) and wake_skew (RST_N 500 and 250 ns after PD), each
+       later release 50 ns before a rising CLK edge, at every corner (rows wake_error, wake_margin, wake_skew_error,
+       wake_skew_margin): at most 0.105 LSB and at least 2857 ns of margin in the final CI run. The Icarus bench
+       releases PD 2 ns before RST_N and the reverse (row logic_bench, DR30).
    * - DR26
      - A fresh clone of the power-down design failed CI on another 8-core machine: the project's own 900 s time-out
        cut agree's transistor run at every corner, and the CPU table read 348.6 CPU-minutes against 140.4.
@@ -251,7 +254,9 @@ their figures are in the README and doc/datasheet.md.
      - No script of the project sets a wall-clock limit (signoff's own bench limit ends a hung run, and loops are
        bounded by count). code128 and agree's transistor side run on the phase harness, ripple is shortened (DR28),
        and the CPU table prints its longest run.
-     - @@CPU@@
+     - CPU table of the final CI run (doc/cpu_time.md): 55.5 CPU-minutes in 222 runs, longest run 202 s (function at
+       ss_cold), in a fresh clone with an empty HOME. No script of the project calls timeout or sets a wall-clock
+       limit.
    * - DR27
      - On the phase harness no transistor row passes each data bit through the routed sequencer's port list and code
        register, and function's old codes held bits 1 to 5 equal, so a D1 and D2 swap in the routed netlist's port
@@ -259,14 +264,17 @@ their figures are in the README and doc/datasheet.md.
      - serious
      - function runs codes 0 1 15 51 85 127 128 255, which give each bit its own pattern, and seq_gaps walks each bit
        on the routed netlist and counts every SELP and SELN level that differs from D in an amplify phase.
-     - @@DR27@@
+     - function and seq_gaps at every corner on the routed netlist (row sel_errors, 0 at every corner in the final CI
+       run). A copy of the seq_gaps deck at tt with D1 and D2 swapped at the sequencer's pins read 8 wrong levels
+       (doc/design_notes.md, Benches).
    * - DR28
      - The budget does not close by the harness alone: ripple took 410 to 431 s a run for three 3 us transients, and
        the drawn ramp sources will double a harness deck's work.
      - serious
      - ripple judges one amplify for each ripple timing, so each transient ends after it. The drawn-block budget is
        110 CPU-minutes, with one harness code128 run and one function run timed on the first extraction.
-     - @@DR28@@
+     - ripple at every corner, 112 to 119 s a run against 410 to 431 s, with the same figures within 0.01 mV; CPU
+       table of the final CI run.
    * - DR29
      - With a count that RST_N empties, measurements that take CLK falls by index time the wrong phase: settle would
        read 437 to 576 ns with early count edges, wake could raise PD in reset and pass, and ripple's and supply's
@@ -276,7 +284,9 @@ their figures are in the README and doc/datasheet.md.
        holds no PH2 pulse. The benches that do not judge the wake give the count three early CLK pulses after RST_N
        rises, ending on their first ordinary rising edge, so what they judge still follows a whole 500 ns reset. The
        wake bench fails unless PH2 is high when PD rises, and the model sweep waits out the count.
-     - @@DR29@@
+     - the known-answer tests of the function, settle, seq_gaps, supply, ripple and wake measurements, which include
+       judged windows with no PH2 pulse and clocks with the early pulses (tests/measure_*.test); wake, wake_skew,
+       settle, ripple and supply in every CI run.
    * - DR30
      - The Icarus bench refilled its own count model on RST_N and excused a reset during the wake from the four-edge
        check, so it passed a count filled or emptied by RST_N alike.

@@ -80,9 +80,12 @@ takes the release, so a release close to a rising edge can add one clock. The bi
 ramp, and the op-amp settles in the reset phases of the count.
 
 The power-down current and the wake figures are in the performance table below. In the power-down current bench CLK
-keeps running at 1 MHz. In the wake bench PD rises in the middle of an amplify phase at code 255, stays high for 2.1
-us and falls 150 ns before a rising CLK edge, which gives the shortest wake count, 3.65 us to the first amplify. A
-sleep of milliseconds lets the inner nodes that power-down leaves floating drift by leakage, and doc/design_notes.md
+keeps running at 1 MHz. The wake benches run code 255 with CLK running. The wake bench holds PD high and RST_N low
+from power-up and releases PD 2 ns before RST_N, then raises both in the middle of an amplify phase and releases
+them together 1.2 us later. The wake_skew bench releases RST_N 500 ns and 250 ns after PD. Each time the later
+release sits 50 ns before a rising CLK edge, which gives the shortest wake count, and the first amplify starts at
+least 3.55 us after PD falls. Releasing RST_N before PD starts the count at PD's release, as a release together
+does, and is run in the Icarus bench. A sleep of milliseconds lets the inner nodes that power-down leaves floating drift by leakage, and doc/design_notes.md
 (Power-down) shows, from runs that start the sleep with those nodes at either rail, that the bias restarts within
 0.4 us at every corner, so none of them decides the first amplify.
 
@@ -136,24 +139,25 @@ it by (C_F + C_arr + C_p)/C_F, about 2.04, which gives a gain error of about 0.4
 ## Performance
 
 The figures come from the CI run (`make test`, which runs `signoff run signoff/jarcap.toml` and
-`signoff run signoff/jarcap_array.toml`) of 2026-12-25 in a fresh clone. The source column says where each comes
-from: "extracted" is the whole DAC on transistors with the extracted array, the schematic op-amp, bias and switches
-(with junction areas and estimated wire loads) and the routed sequencer on the kit's transistor-level cells with its
-wire loads from the flow. "model" is the real-number model, with its parameters taken in the same run from the
+`signoff run signoff/jarcap_array.toml`) started on 2026-12-25 at 23:56 UTC in a fresh clone of commit 0d19d20.
+The source column says where each comes from: "extracted" is the whole DAC on transistors with the extracted array,
+the schematic op-amp, bias and switches (with junction areas and estimated wire loads) and the routed sequencer on
+the kit's transistor-level cells with its wire loads from the flow. "phase harness" puts the sequencer's own output
+cells in its place, driven from sources placed where it puts their inputs. "model" is the real-number model, with its parameters taken in the same run from the
 extracted array and the schematic op-amp. Mismatch rows give the range over 20 fixed seeds.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| function error, codes 0 1 64 127 128 192 254 255 | at most 1 LSB | 0.20 LSB | 0.14 LSB | 0.29 LSB | function, extracted |
+| function error, codes 0 1 15 51 85 127 128 255 | at most 1 LSB | 0.22 LSB | 0.15 LSB | 0.30 LSB | function, extracted |
 | error at code 255 | printed | 0.28 mV | 0.26 mV | 0.41 mV | function, extracted |
-| code-128 error after auto-zero, 20 seeds | within 3.9 mV | 0.13 to 0.68 mV | 0.02 to 0.59 mV | 0.31 to 0.88 mV | code128, extracted |
-| op-amp offset before auto-zero, 20 seeds | printed | -5.7 to 0.6 mV | -5.2 to 1.4 mV | -6.9 to -0.9 mV | code128, extracted |
+| code-128 error after auto-zero, 20 seeds | within 3.9 mV | 0.14 to 0.54 mV | 0.06 to 0.48 mV | 0.33 to 0.74 mV | code128, phase harness, extracted |
+| op-amp offset before auto-zero, 20 seeds | printed | -3.0 to 1.1 mV | -2.5 to 1.7 mV | -4.1 to -0.4 mV | code128, phase harness, extracted |
 | DNL, worst of 20 seeds | at most 0.5 LSB | 0.097 LSB | 0.088 LSB | 0.109 LSB | model |
-| INL, worst of 20 seeds | at most 1 LSB (stretch 0.5) | 0.065 LSB | 0.057 LSB | 0.076 LSB | model |
+| INL, worst of 20 seeds | at most 1 LSB (stretch 0.5) | 0.065 LSB | 0.056 LSB | 0.076 LSB | model |
 | DNL without mismatch | at most 0.5 LSB | 0.055 LSB | - | - | model |
-| model against transistors, codes 0 1 2 4 8 15 16 31 32 63 64 127 128 191 192 255 | within 1 mV | 0.005 mV | 0.129 mV | 0.001 mV | agree, model and extracted |
+| model against transistors, codes 0 1 2 4 8 15 16 31 32 63 64 127 128 191 192 255 | within 1 mV | 0.006 mV | 0.129 mV | 0.001 mV | agree, model and extracted on the phase harness |
 | full-scale settling to 0.5 LSB, from the falling CLK edge | at most 450 ns | 187 ns | 291 ns | 192 ns | settle, extracted |
-| lowest S in amplify, code 255 | printed | 139 mV | 192 mV | 93 mV | settle, extracted |
+| lowest S in amplify, code 255 | printed | 139 mV | 191 mV | 93 mV | settle, extracted |
 | phase margin, reset | at least 55 deg | 68.8 deg | 72.5 deg | 63.7 deg | pm, extracted |
 | phase margin, amplify (OUT 0.30 and 1.30 V) | at least 55 deg | 91.6 deg | 95.7 deg | 87.2 deg | pm, extracted |
 | bias start-up, 1 us and 1 ms ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup, schematic bias and op-amp |
@@ -161,17 +165,21 @@ extracted array and the schematic op-amp. Mismatch rows give the range over 20 f
 | PSRR at 1 MHz, lowest of codes 0 128 255 | at least 15 dB (stretch 25) | 50.9 dB | 47.6 dB | 51.8 dB | psrr, extracted |
 | supply current, clocked | at most 350 uA | 177 uA | - | - | supply, extracted |
 | supply current with PD high, CLK running | at most 1 uA at tt | 0.23 uA | - | 0.60 uA | pd_current, extracted |
-| error at the end of the first amplify after the wake count, code 255 | within 0.5 LSB | 0.071 LSB | 0.068 LSB | 0.106 LSB | wake, extracted |
-| bias current within 2 % after PD falls | printed | 538 ns | 648 ns | 475 ns | wake, extracted |
-| from then to the first amplify | at least 1000 ns | 3112 ns | 3002 ns | 3175 ns | wake, extracted |
-| OUT change at the end of amplify, 50 mVpp 1 MHz ripple | printed | 1.24 mV | 1.71 mV | 0.99 mV | ripple, extracted |
+| error at the end of the first amplify after the wake count, code 255, PD released 2 ns before RST_N and with it | within 0.5 LSB | 0.071 LSB | 0.069 LSB | 0.105 LSB | wake, extracted |
+| bias current within 2 % after PD falls, same releases | printed | 574 ns | 695 ns | 476 ns | wake, extracted |
+| from then to the first amplify, same releases | at least 1000 ns | 2978 ns | 2857 ns | 3075 ns | wake, extracted |
+| error at the end of the first amplify, RST_N released 250 and 500 ns after PD | within 0.5 LSB | 0.071 LSB | 0.069 LSB | 0.105 LSB | wake_skew, extracted |
+| bias current within 2 % after PD falls, same releases | printed | 574 ns | 698 ns | 477 ns | wake_skew, extracted |
+| from then to the first amplify, same releases | at least 1000 ns | 3274 ns | 3172 ns | 3329 ns | wake_skew, extracted |
+| OUT change at the end of amplify, 50 mVpp 1 MHz ripple | printed | 1.23 mV | 1.70 mV | 0.99 mV | ripple, extracted |
 | peak OUT change once settled, same ripple | printed | 2.18 mV | 2.62 mV | 1.92 mV | ripple, extracted |
-| smallest phase gap | at least 2 ns | 3.34 ns | 5.62 ns | 2.57 ns | seq_gaps, extracted |
+| smallest phase gap | at least 2 ns | 3.35 ns | 5.64 ns | 2.57 ns | seq_gaps, extracted |
+| SELP and SELN levels differing from D in amplify, codes 0x55 0x33 0x0F 0x80 | 0 | 0 | 0 | 0 | seq_gaps, routed sequencer |
 | sequencer bench failures | 0 | 0 | - | - | logic, RTL around the model in Icarus |
 | unknown outputs after reset | 0 | 0 | - | - | logic, RTL in Icarus |
 | routing and antenna violations | 0 | 0 | - | - | flow, routed sequencer |
-| setup and hold slack, the flow's slow corner, 5 % derate | at least 0 ns | 300.15 and 1.04 ns | - | - | flow, routed sequencer |
-| setup and hold slack, the flow's fast corner, 5 % derate | at least 0 ns | 300.11 and 0.29 ns | - | - | flow, routed sequencer |
+| setup and hold slack, the flow's slow corner, 5 % derate | at least 0 ns | 300.13 and 0.80 ns | - | - | flow, routed sequencer |
+| setup and hold slack, the flow's fast corner, 5 % derate | at least 0 ns | 300.10 and 0.24 ns | - | - | flow, routed sequencer |
 | array DNL from charge ratios, 20 seeds | at most 0.5 LSB | 0.13 LSB | 0.12 LSB | 0.14 LSB | array, extracted array alone |
 | C_F against the bits and BT, minus one, 20 seeds | within 0.1 % | -0.069 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted array alone |
 
@@ -185,7 +193,7 @@ of which -0.023 % is VREFN sitting 0.23 mV above its source (Reference inputs). 
 stock OpenROAD flow, which times its own slow and fast corners; the flow cannot time the phase gaps, which sit on
 combinational loops, so the seq_gaps bench simulates them on the routed netlist. The ripple bench puts VDD edges 20
 ns before each phase ends in one run and 200 ns into each phase in another, and compares OUT 3 ns before CLK rises
-with a clean run in the same session. The corners of the crossings and the wider mismatch runs, which CI does not
+with a clean run in the same session, at the first amplify after the bench's reset. The corners of the crossings and the wider mismatch runs, which CI does not
 make, are in doc/crossings.md and doc/mismatch.md.
 
 ## Curves
@@ -251,6 +259,10 @@ switches with their own configurations, the start-up fault moved to the bias's l
 - The sign-off corners are tt, ss_cold and ff_hot. The crossings were run once outside CI with the short benches
   (doc/crossings.md), and settle, pm and psrr took 20 seeds only outside CI (doc/mismatch.md). At the worst of those
   seeds, settling at ss_cold leaves 129 ns to its 450 ns row.
-- The wake bench sleeps for 2.1 us. Longer sleeps were shown only at block level, from runs that start the sleep
-  with the floating nodes at either rail (doc/design_notes.md, Power-down).
+- Each wake bench starts one sleep from the operating point with PD high, which stands for a sleep long enough for
+  every held node to settle, and holds its second sleep for 1.2 us (wake) or 0.95 us (wake_skew). The nodes that
+  leakage moves over a sleep of milliseconds were shown only at block level, from runs that start the sleep with
+  them at either rail (doc/design_notes.md, Power-down).
+- RST_N released before PD is run only in the Icarus bench, because it starts the count at PD's release, as a
+  release together does.
 - Noise is an estimate from .noise, not a periodic noise analysis.

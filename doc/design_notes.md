@@ -228,6 +228,80 @@ negative.
 benches released RST_N while CLK was already high, so their first amplify phase never came. The benches hold CLK low
 for the first 250 ns.
 
+**Wall-clock limit on agree (DR26).** bench/model_lib.tcl ran agree's transistor deck under `timeout 900`. On
+another 8-core machine of the same kind, where the whole CI run read 348.6 CPU-minutes against 140.4, the agree runs
+took 917 to 925 s and the limit cut every one, so model_agreement gave no value and CI failed. No script of the
+project sets a wall-clock limit now: model_lib.tcl runs ngspice and vvp without one, tb/logic.tcl lost its
+wall_seconds, and the measurement tests run ngspice without one. signoff's own bench limit ends a hung run, and the
+testbenches stop on a simulated-time limit.
+
+**Amplify found from PH2 (DR29).** With the wake count emptied by RST_N, the first amplify after a bench's reset
+comes four rising CLK edges after RST_N rises. The benches that do not judge the wake now start from
+jarcap_bench_start in bench/harness.spice, which releases RST_N at 150 ns and gives the count three 10 ns CLK pulses,
+so that the ordinary rising edge at 250 ns is the fourth and the first amplify still starts at 500 ns. The early
+pulses add CLK falls, so settle's `fall=1` and seq_gaps' skipped phase would have timed the wrong edge. function,
+settle, seq_gaps, supply, ripple and wake now take each amplify from the CLK fall just before PH2 rises, with CLK
+still low at that rise, and stop with a reason when a judged window holds no PH2 pulse. settle also refuses a run in
+which PH2 falls before its final value, supply averages four whole periods from the end of the first amplify, and
+wake refuses a run in which PH2 is low when PD rises. Single runs at tt, ss_cold and ff_hot (`signoff sim`, extracted
+array, schematic blocks, routed sequencer) read function err_max_lsb 0.216, 0.152 and 0.304 LSB, settle 187.4,
+290.8 and 192.0 ns, and gap_min_ns 3.355, 5.643 and 2.575 ns, against 0.20, 0.14, 0.29 LSB, 187, 291, 192 ns and
+3.34, 5.62, 2.57 ns before.
+
+**Each bit its own pattern (DR27).** With code128 and agree on the phase harness, no transistor row passed the
+data bits through the routed sequencer's port list and code register at codes that tell bits 1 to 5 apart.
+function now runs codes 0 1 15 51 85 127 128 255, and seq_gaps walks 0x55, 0x33, 0x0F and 0x80, over which every bit
+has its own pattern and takes both levels. seq_gaps compares every SELP and SELN level, taken halfway from PH2D
+rising to CLK rising, with D at the capturing CLK fall, and prints the count of wrong levels (project row
+sel_errors, zero). A copy of its tt deck with D1 and D2 swapped at the sequencer's pins read 8. Its step cap went from
+1 to 5 ns, because the same deck read the gaps within 2 ps either way at the three corners.
+
+**Phase harness for code128 and agree.** The routed sequencer is about 1,000 of a whole-DAC deck's 1,200
+transistors, so code128 and agree's transistor side spent most of their time on logic that neither judges. Both now
+run jarcap_dac_core from jarcap_phase_harness (bench/phase_harness.spice), which keeps the routed netlist's own
+buf_4 phase drivers, its and2_2 PH2D gate, its nand2b_1 and and2_0 select gates with buf_1 outputs, the phase
+lines' gate loads and the wire loads. Sources place those cells' input nets where the routed sequencer puts them
+while it drives the core, at each corner (bench/extra/harness_edges.spice, `make harness`). At the pins the harness
+edges land within 25 ps of the routed ones, and its gaps at ff_hot (2.54, 2.55 and 2.56 ns) stay under the 2.57 ns
+that seq_gaps measured. Without mismatch the harness agreed with the routed sequencer within 1 uV at all 16 agree
+codes and at code 128, at tt, ss_cold and ff_hot (`make harness` runs against code128 on the harness and agree's
+transistor samples, extracted array, schematic blocks), against the 0.05 mV allowed. One code128 run took 4 to 5 s
+instead of 50 to 70 s, and agree's transistor run 33 to 41 s instead of 480 to 650 s, on a machine shared with other
+runs. With mismatch the same seed draws differently on the harness, because the sequencer's kit transistors no
+longer take their share of the draws, so code128's seed-by-seed figures moved (at tt, seeds 1 and 2 read 0.345 and
+0.516 mV against 0.376 and 0.416 mV routed). The harness holds its edge times as numbers, so a new flow netlist needs
+`make harness` again and the times brought into step.
+
+**Ripple on one amplify (DR28).** ripple ran three 3 us transients in one session (410 to 431 s a run) and judged the
+second and third amplify of each. It now runs three 1.01 us transients from the bench start and judges the first
+amplify, from 500 ns to 1 us, in each. Every check stays: the measurement takes VDD and requires one ripple run to
+put its last VDD edge 15 to 25 ns before the end of the judged amplify (20.6 to 20.8 ns) and another at a different
+phase (300.7 ns), and each judged window must hold its PH2 pulse. Runs at tt, ss_cold and ff_hot read disturb_mv
+1.23, 1.70 and 0.99 mV and disturb_settled_mv 2.17, 2.62 and 1.92 mV, against 1.24, 1.71, 0.99 and 2.18, 2.62,
+1.92 mV from the 3 us runs, in 150 to 188 s a run on a shared machine.
+
+**Wake at several release orders (DR25).** The wake bench releases PD 2 ns before RST_N, 50 ns before a rising CLK
+edge, after a sleep held from power-up, and then raises both in the middle of an amplify and releases them together.
+Two cases fill one run of about 11 us, so the skews of 500 and 250 ns are a second bench, wake_skew, with its own
+project rows. In every case the later release sits 50 ns before a rising edge, where the count is shortest. The
+first amplify started at least 3.55 us after PD fell, its error was at most 0.071, 0.069 and 0.105 LSB at tt, ss_cold
+and ff_hot, and the bias settled within 2 % in at most 574, 698 and 477 ns, which left at least 2978, 2857 and
+3076 ns of margin (single runs of wake and wake_skew, extracted array, schematic blocks). RST_N released before PD
+starts the count at PD's release, as a release together does, and is run in the Icarus bench only.
+
+**KLU solver.** function took 296 to 329 s a run at tt and ss_cold on a machine shared with other runs, over the
+300 s allowed a run, because about 1,500 time steps a clock follow the sequencer's edges and model evaluation takes
+most of each. A 20 ns step cap saved nothing. The same tt deck ran in 322 s with ngspice's default sparse solver and
+in 203 s with KLU (`.option klu`), three copies side by side, and every code read the same within 0.6 uV. The
+sign-off options now select KLU. The noise decks keep `.option sparse`, because KLU breaks .noise.
+
+**CPU time on the phase harness (DR26, DR28).** The final CI run of this design read 55.5 CPU-minutes in 222 runs,
+with no run over 202 s (function at ss_cold), against 140.4 CPU-minutes in 218 runs for the power-down design on a
+machine of the same kind (doc/cpu_time.md). code128 went from 2626 to 240 s and agree from 1585 to 113 s on the
+harness, ripple from 1270 to 348 s, and function from 770 to 567 s with KLU. The two wake benches take 629 s against
+450 s for the one before, and the model's 61 runs are unchanged at 726 s, of which the servo sweep at ss_cold still
+falls back to transient operating points.
+
 **CPU table and the command benches.** The first whole CI run with the model, agree, logic and flow benches failed
 at its last step: tools/cpu_table.tcl looked for run.log.cmd in every run folder, but a command bench keeps
 command.log.cmd and command.log instead. The table now times either pair and fails on a folder with neither, with
