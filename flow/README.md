@@ -48,8 +48,9 @@ D changes on the rising CLK edge and the code register takes it on the falling e
 count from the falling edge that comes half a period before the change, and allow 200 ns for D to settle.
 
 PD stops the registers' clock through clock_gate (clk_run = CLK | PD). Because PD has no input delay, clock_gate is
-not timed as a clock gate and no path from PD is timed. A release of PD next to a CLK edge can leave the first wake
-stage a cycle late, which the wake count allows, or a code bit unsettled while PH1 still holds every select in reset.
+not timed as a clock gate and no path from PD is timed. RST_N low and PD high both clear the wake stages and the
+run flop. A release of either next to a CLK edge can leave the first wake stage a cycle late, which the wake count
+allows, or a code bit unsettled while PH1 still holds every select in reset.
 
 Every cell that carries keep in the RTL (the delay chains, the phase gates, drivers and inverters, and amp_gate) is
 made dont_touch by flow/keep_cells.tcl right after the netlist is loaded, so the flow can neither remove nor resize
