@@ -3,6 +3,12 @@ Jarcap function: codes 0 1 15 51 85 127 128 255, one per clock
 .include build/flow/jarcap_seq.spice
 .include bench/harness.spice
 
+* Solve with KLU
+* About 1,500 time steps a clock follow the sequencer's edges, and KLU takes this deck from about 320 s to 200 s
+* with the same figures. The other decks keep the default solver, because with KLU the operating point of settle
+* at ss_cold failed outright at one mismatch seed where the default solver converges.
+.option klu
+
 * Supplies
 Vdd vdd 0 {vdd}
 Vbuf vbuf 0 {vdd}

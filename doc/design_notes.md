@@ -293,7 +293,11 @@ starts the count at PD's release, as a release together does, and is run in the 
 300 s allowed a run, because about 1,500 time steps a clock follow the sequencer's edges and model evaluation takes
 most of each. A 20 ns step cap saved nothing. The same tt deck ran in 322 s with ngspice's default sparse solver and
 in 203 s with KLU (`.option klu`), three copies side by side, and every code read the same within 0.6 uV. The
-sign-off options now select KLU. The noise decks keep `.option sparse`, because KLU breaks .noise.
+function deck now selects KLU with its own `.option klu`. KLU was first set for every deck in the sign-off options,
+and a CI run passed with it, but the operating point of settle at ss_cold, seed 2 (`make mismatch`), then failed
+outright: gmin and source stepping and the transient operating point all stopped, at "timestep too small". The
+same deck with the default solver converged at the first gmin stepping and read 271.1 ns. The other decks therefore
+keep the default solver, and the noise decks keep `.option sparse`, because KLU breaks .noise.
 
 **CPU time on the phase harness (DR26, DR28).** The final CI run of this design read 55.5 CPU-minutes in 222 runs,
 with no run over 202 s (function at ss_cold), against 140.4 CPU-minutes in 218 runs for the power-down design on a
