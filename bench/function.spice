@@ -5,8 +5,7 @@ Jarcap function: codes 0 1 15 51 85 127 128 255, one per clock
 
 * Solve with KLU
 * About 1,500 time steps a clock follow the sequencer's edges, and KLU takes this deck from about 320 s to 200 s
-* with the same figures. The other decks keep the default solver, because with KLU the operating point of settle
-* at ss_cold failed outright at one mismatch seed where the default solver converges.
+* with the same figures.
 .option klu
 
 * Supplies

@@ -76,9 +76,11 @@ proc model::ngspice {folder name body} {
 proc model::measure {folder} {
     say "array charges and op-amp DC transfer at $::env(SIGNOFF_CORNER), seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : "none (nominal)"}]"
     # Tighten the tolerances, because Vd moves by tens of microvolts over the sweep
+    # Raise the sweep's iteration limit from 50, with which most points at ss_cold fell to gmin and source stepping
+    # and then to a 200 us transient operating point each.
     # Include the kit's cells for the PD buffer
     set cells [kit_cells]
-    set log [ngspice $folder params ".option reltol=1e-6 vntol=1e-10\n.include $cells\n.include bench/model_params.spice"]
+    set log [ngspice $folder params ".option reltol=1e-6 vntol=1e-10 itl2=500\n.include $cells\n.include bench/model_params.spice"]
 
     # Take the reference pins' levels from a session of their own, with the sign-off tolerances
     # In the tight session above, the held network needs gmin stepping at every point of the sweep.

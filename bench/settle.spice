@@ -3,6 +3,9 @@ Jarcap settling: one reset, then code 255 held in amplify for 3 us
 .include build/flow/jarcap_seq.spice
 .include bench/harness.spice
 
+* Keep the default solver
+* With KLU the operating point failed outright at ss_cold at one mismatch seed, where the default solver converges.
+
 * Supplies
 Vdd vdd 0 {vdd}
 Vbuf vbuf 0 {vdd}

@@ -306,6 +306,15 @@ harness, ripple from 1270 to 348 s, and function from 770 to 567 s with KLU. The
 450 s for the one before, and the model's 61 runs are unchanged at 726 s, of which the servo sweep at ss_cold still
 falls back to transient operating points.
 
+**Servo sweep at ss_cold.** In the model bench's op-amp sweep at ss_cold, most points of `dc vt 0.30 1.30 0.025`
+failed Newton from the point before within the DC sweep's default 50 iterations, fell through gmin and source
+stepping and ran a 200 us transient operating point each (18 of the 21 model runs at ss_cold in a CI run). The
+params session now raises that limit (`itl2=500`). A copy of seed 1's deck ran in 9.9 s against 19.1 s with no
+fallback, and Vd moved by at most 2.2 nV. `signoff sim signoff/jarcap.toml model --corner ss_cold --samples 2` then
+read DNL 0.0672 and 0.0768 LSB as before and INL 0.05489 against 0.05489 LSB, in 21 s against 37 s. Its two seeds
+ran with no fallback, but the nominal run at ss_cold still fell back at one point (OUT at 1.0 V), where gmin
+stepping also fails, so a fallback stays possible at some seeds.
+
 **CPU table and the command benches.** The first whole CI run with the model, agree, logic and flow benches failed
 at its last step: tools/cpu_table.tcl looked for run.log.cmd in every run folder, but a command bench keeps
 command.log.cmd and command.log instead. The table now times either pair and fails on a folder with neither, with
