@@ -292,19 +292,25 @@ starts the count at PD's release, as a release together does, and is run in the 
 **KLU solver.** function took 296 to 329 s a run at tt and ss_cold on a machine shared with other runs, over the
 300 s allowed a run, because about 1,500 time steps a clock follow the sequencer's edges and model evaluation takes
 most of each. A 20 ns step cap saved nothing. The same tt deck ran in 322 s with ngspice's default sparse solver and
-in 203 s with KLU (`.option klu`), three copies side by side, and every code read the same within 0.6 uV. The
-function deck now selects KLU with its own `.option klu`. KLU was first set for every deck in the sign-off options,
-and a CI run passed with it, but the operating point of settle at ss_cold, seed 2 (`make mismatch`), then failed
-outright: gmin and source stepping and the transient operating point all stopped, at "timestep too small". The
-same deck with the default solver converged at the first gmin stepping and read 271.1 ns. The other decks therefore
-keep the default solver, and the noise decks keep `.option sparse`, because KLU breaks .noise.
+in 203 s with KLU (`.option klu`), three copies side by side, and every code read the same within 0.6 uV. KLU was
+first set for every deck in the sign-off options, and a CI run passed with it in 55.5 CPU-minutes, but the
+operating point of settle at ss_cold, seed 2 (`make mismatch`), then failed outright: gmin and source stepping and
+the transient operating point all stopped at "timestep too small". The same deck with the default solver converged
+at the first gmin stepping and read 271.1 ns. A second CI run with KLU in function alone read 90.4 CPU-minutes, with
+the sequencer decks about twice as long as with KLU and the figures the same to four digits, while pm alone took
+60 s against 46.5 s earlier in the session on the same machine. The decks that run the routed sequencer therefore
+select KLU each (function, seq_gaps, supply, ripple, wake, wake_skew and pd_current), and settle, the harness decks,
+the model, pm, psrr and startup keep the default solver, as the noise decks keep `.option sparse`, because KLU
+breaks .noise. Every one of those KLU decks converged at the sign-off corners and at the crossings with KLU set for
+every deck.
 
-**CPU time on the phase harness (DR26, DR28).** The final CI run of this design read 55.5 CPU-minutes in 222 runs,
-with no run over 202 s (function at ss_cold), against 140.4 CPU-minutes in 218 runs for the power-down design on a
-machine of the same kind (doc/cpu_time.md). code128 went from 2626 to 240 s and agree from 1585 to 113 s on the
-harness, ripple from 1270 to 348 s, and function from 770 to 567 s with KLU. The two wake benches take 629 s against
-450 s for the one before, and the model's 61 runs are unchanged at 726 s, of which the servo sweep at ss_cold still
-falls back to transient operating points.
+**CPU time on the phase harness (DR26, DR28).** The final CI run of this design read 67.0 CPU-minutes in 222 runs,
+with no run over 267 s (function at ss_cold), against 140.4 CPU-minutes in 218 runs for the power-down design on a
+machine of the same kind (doc/cpu_time.md). code128 went from 2626 to 317 s and agree from 1585 to 132 s on the
+harness, ripple from 1270 to 385 s with one amplify a transient and KLU, and function from 770 to 704 s with KLU and
+its new codes. The two wake benches take 738 s against 450 s for the one before. The same machine ran pm in 46.5 s
+alone early in the session and in 60 s alone just before that run, so these figures carry a spread of about a third
+from the machine itself, as the two runs of the power-down design did (159.2 and 140.4 CPU-minutes).
 
 **Servo sweep at ss_cold.** In the model bench's op-amp sweep at ss_cold, most points of `dc vt 0.30 1.30 0.025`
 failed Newton from the point before within the DC sweep's default 50 iterations, fell through gmin and source
@@ -313,7 +319,8 @@ params session now raises that limit (`itl2=500`). A copy of seed 1's deck ran i
 fallback, and Vd moved by at most 2.2 nV. `signoff sim signoff/jarcap.toml model --corner ss_cold --samples 2` then
 read DNL 0.0672 and 0.0768 LSB as before and INL 0.05489 against 0.05489 LSB, in 21 s against 37 s. Its two seeds
 ran with no fallback, but the nominal run at ss_cold still fell back at one point (OUT at 1.0 V), where gmin
-stepping also fails, so a fallback stays possible at some seeds.
+stepping also fails. In the final CI run none of the 61 model runs fell back, and agree's nominal sweep at ss_cold
+fell back at one point.
 
 **CPU table and the command benches.** The first whole CI run with the model, agree, logic and flow benches failed
 at its last step: tools/cpu_table.tcl looked for run.log.cmd in every run folder, but a command bench keeps
