@@ -6,8 +6,9 @@ settle and seq_gaps, and the power-down benches wake, wake_skew and pd_current, 
 The runs simulate the schematic op-amp, bias and switches with their power-down devices and the routed sequencer
 with its wake count emptied by RST_N (build/flow/jarcap_seq.spice, each net's wire capacitance from the flow) on the
 kit's transistor-level cells, with the array as extracted from build/gds/jarcap_array.gds. The figures below are
-from one `make crossings` run of 2026-12-26 on commit c5c4748, made with the sign-off options of signoff/jarcap.toml
-(KLU, the 1 TOhm node shunt and the raised operating-point iteration limit).
+from one `make crossings` run of 2026-12-26 on commit 7297296, made with the sign-off options of signoff/jarcap.toml
+(the 1 TOhm node shunt and the raised operating-point iteration limit) and KLU in the decks that run the routed
+sequencer, settle apart.
 
 ## Crossings
 
@@ -42,7 +43,7 @@ signoff sim bench/extra/crossings.toml pm startup settle seq_gaps wake wake_skew
 ```
 
 Without EXTRA_OUT the run folders go to build/extra. Each run keeps its deck and run.log in
-crossings/spec/BENCH/CROSSING, and the table of rows is in crossings/spec/table.md. The 49 runs took about 9 minutes with six at a time (EXTRA_JOBS=6, the default is 2) on an
+crossings/spec/BENCH/CROSSING, and the table of rows is in crossings/spec/table.md. The 49 runs took about 8 minutes with six at a time (EXTRA_JOBS=6, the default is 2) on an
 8-core machine that was running nothing else.
 
 ## Results
@@ -85,7 +86,7 @@ for scale.
 | ff_cold | wake_skew | wake_bias_ns | 641 ns | printed | printed |
 | ff_cold | wake_skew | wake_margin_ns | 3174 ns | at least 1000 ns | met |
 | ff_hot_low | settle | t_settle_ns | 167.9 ns | at most 450 ns | met |
-| ff_hot_low | settle | s_min_mv | 138.4 mV | at least 50 mV | met |
+| ff_hot_low | settle | s_min_mv | 138.5 mV | at least 50 mV | met |
 | ff_hot_low | pm | pm_reset_deg | 62.1 deg | at least 55 deg | met |
 | ff_hot_low | pm | pm_amplify_deg | 86.6 deg | at least 55 deg | met |
 | ff_hot_low | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
@@ -130,7 +131,7 @@ for scale.
 | ss_rc_low_fast | wake_skew | wake_bias_ns | 528 ns | printed | printed |
 | ss_rc_low_fast | wake_skew | wake_margin_ns | 3296 ns | at least 1000 ns | met |
 | ff_rc_high | settle | t_settle_ns | 237.2 ns | at most 450 ns | met |
-| ff_rc_high | settle | s_min_mv | 139.5 mV | at least 50 mV | met |
+| ff_rc_high | settle | s_min_mv | 139.9 mV | at least 50 mV | met |
 | ff_rc_high | pm | pm_reset_deg | 71.8 deg | at least 55 deg | met |
 | ff_rc_high | pm | pm_amplify_deg | 93.1 deg | at least 55 deg | met |
 | ff_rc_high | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
@@ -145,7 +146,7 @@ for scale.
 | ff_rc_high | wake_skew | wake_bias_ns | 571 ns | printed | printed |
 | ff_rc_high | wake_skew | wake_margin_ns | 3274 ns | at least 1000 ns | met |
 | ff_rc_high_slow | settle | t_settle_ns | 281.4 ns | at most 450 ns | met |
-| ff_rc_high_slow | settle | s_min_mv | 178.7 mV | at least 50 mV | met |
+| ff_rc_high_slow | settle | s_min_mv | 178.8 mV | at least 50 mV | met |
 | ff_rc_high_slow | pm | pm_reset_deg | 72.2 deg | at least 55 deg | met |
 | ff_rc_high_slow | pm | pm_amplify_deg | 93.8 deg | at least 55 deg | met |
 | ff_rc_high_slow | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |

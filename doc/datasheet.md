@@ -258,7 +258,7 @@ switches with their own configurations, the start-up fault moved to the bias's l
   drawn and extracted. signoff marks their rows "on the schematic" for that reason.
 - The sign-off corners are tt, ss_cold and ff_hot. The crossings were run once outside CI with the short benches
   (doc/crossings.md), and settle, pm and psrr took 20 seeds only outside CI (doc/mismatch.md). At the worst of those
-  seeds, settling at ss_cold leaves 129 ns to its 450 ns row.
+  seeds, settling at ss_cold leaves 124 ns to its 450 ns row.
 - Each wake bench starts one sleep from the operating point with PD high, which stands for a sleep long enough for
   every held node to settle, and holds its second sleep for 1.2 us (wake) or 0.95 us (wake_skew). The nodes that
   leakage moves over a sleep of milliseconds were shown only at block level, from runs that start the sleep with

@@ -267,9 +267,9 @@ that seq_gaps measured. Without mismatch the harness agreed with the routed sequ
 codes and at code 128, at tt, ss_cold and ff_hot (`make harness` runs against code128 on the harness and agree's
 transistor samples, extracted array, schematic blocks), against the 0.05 mV allowed. One code128 run took 4 to 5 s
 instead of 50 to 70 s, and agree's transistor run 33 to 41 s instead of 480 to 650 s, on a machine shared with other
-runs. With mismatch the same seed draws differently on the harness, because the sequencer's kit transistors no
-longer take their share of the draws, so code128's seed-by-seed figures moved (at tt, seeds 1 and 2 read 0.345 and
-0.516 mV against 0.376 and 0.416 mV routed). The harness holds its edge times as numbers, so a new flow netlist needs
+runs. With mismatch the same seed draws differently on the harness, whose deck holds far fewer kit transistors
+than the routed one (the draws were not traced device by device), so code128's seed-by-seed figures moved (at tt,
+seeds 1 and 2 read 0.345 and 0.516 mV against 0.376 and 0.416 mV routed). The harness holds its edge times as numbers, so a new flow netlist needs
 `make harness` again and the times brought into step.
 
 **Ripple on one amplify (DR28).** ripple ran three 3 us transients in one session (410 to 431 s a run) and judged the
