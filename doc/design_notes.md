@@ -264,8 +264,8 @@ lines' gate loads and the wire loads. Sources place those cells' input nets wher
 while it drives the core, at each corner (bench/extra/harness_edges.spice, `make harness`). At the pins the harness
 edges land within 25 ps of the routed ones, and its gaps at ff_hot (2.54, 2.55 and 2.56 ns) stay under the 2.57 ns
 that seq_gaps measured. Without mismatch the harness agreed with the routed sequencer within 1 uV at all 16 agree
-codes and at code 128, at tt, ss_cold and ff_hot (`make harness` runs against code128 on the harness and agree's
-transistor samples, extracted array, schematic blocks), against the 0.05 mV allowed. One code128 run took 4 to 5 s
+codes and at code 128, at tt, ss_cold and ff_hot (a `make harness` run of 2026-12-26 on commit 7297296, against
+agree's transistor samples of the final CI run, extracted array, schematic blocks), against the 0.05 mV allowed. One code128 run took 4 to 5 s
 instead of 50 to 70 s, and agree's transistor run 33 to 41 s instead of 480 to 650 s, on a machine shared with other
 runs. With mismatch the same seed draws differently on the harness, whose deck holds far fewer kit transistors
 than the routed one (the draws were not traced device by device), so code128's seed-by-seed figures moved (at tt,
