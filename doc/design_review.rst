@@ -254,7 +254,7 @@ their figures are in the README and doc/datasheet.md.
      - No script of the project sets a wall-clock limit (signoff's own bench limit ends a hung run, and loops are
        bounded by count). code128 and agree's transistor side run on the phase harness, ripple is shortened (DR28),
        and the CPU table prints its longest run.
-     - CPU table of the final CI run (doc/cpu_time.md): 67.0 CPU-minutes in 222 runs, longest run 267 s (function at
+     - CPU table of the final CI run (doc/cpu_time.md): 59.5 CPU-minutes in 222 runs, longest run 204 s (function at
        ss_cold), in a fresh clone with an empty HOME. No script of the project calls timeout or sets a wall-clock
        limit.
    * - DR27
@@ -273,7 +273,7 @@ their figures are in the README and doc/datasheet.md.
      - serious
      - ripple judges one amplify for each ripple timing, so each transient ends after it. The drawn-block budget is
        110 CPU-minutes, with one harness code128 run and one function run timed on the first extraction.
-     - ripple at every corner, 122 to 135 s a run in the final CI run against 410 to 431 s, with the same figures
+     - ripple at every corner, 108 to 123 s a run in the final CI run against 410 to 431 s, with the same figures
        within 0.01 mV; CPU table of the final CI run.
    * - DR29
      - With a count that RST_N empties, measurements that take CLK falls by index time the wrong phase: settle would

@@ -31,7 +31,7 @@ parasitic error.
 ## Results
 
 The figures below come from the run `make test` that CI makes (`signoff run` on signoff/jarcap.toml and
-signoff/jarcap_array.toml), started on 2026-12-26 at 00:54 UTC in a fresh clone of commit 2ebd0fb; both
+signoff/jarcap_array.toml), started on 2026-12-26 at 01:49 UTC in a fresh clone of commit c4f425e; both
 configurations ended in SIGNOFF PASS and the five planted faults were caught. "extracted" is the whole DAC on transistors with the extracted array, the
 schematic op-amp, bias and switches (transistor-level blocks with estimated wire loads) and the routed sequencer on
 the kit's transistor-level cells with its wire loads from the flow. signoff's own table marks these rows "on the

@@ -139,7 +139,7 @@ it by (C_F + C_arr + C_p)/C_F, about 2.04, which gives a gain error of about 0.4
 ## Performance
 
 The figures come from the CI run (`make test`, which runs `signoff run signoff/jarcap.toml` and
-`signoff run signoff/jarcap_array.toml`) started on 2026-12-26 at 00:54 UTC in a fresh clone of commit 2ebd0fb.
+`signoff run signoff/jarcap_array.toml`) started on 2026-12-26 at 01:49 UTC in a fresh clone of commit c4f425e.
 The source column says where each comes from: "extracted" is the whole DAC on transistors with the extracted array,
 the schematic op-amp, bias and switches (with junction areas and estimated wire loads) and the routed sequencer on
 the kit's transistor-level cells with its wire loads from the flow. "phase harness" puts the sequencer's own output

@@ -304,13 +304,15 @@ the model, pm, psrr and startup keep the default solver, as the noise decks keep
 breaks .noise. Every one of those KLU decks converged at the sign-off corners and at the crossings with KLU set for
 every deck.
 
-**CPU time on the phase harness (DR26, DR28).** The final CI run of this design read 67.0 CPU-minutes in 222 runs,
-with no run over 267 s (function at ss_cold), against 140.4 CPU-minutes in 218 runs for the power-down design on a
-machine of the same kind (doc/cpu_time.md). code128 went from 2626 to 317 s and agree from 1585 to 132 s on the
-harness, ripple from 1270 to 385 s with one amplify a transient and KLU, and function from 770 to 704 s with KLU and
-its new codes. The two wake benches take 738 s against 450 s for the one before. The same machine ran pm in 46.5 s
-alone early in the session and in 60 s alone just before that run, so these figures carry a spread of about a third
-from the machine itself, as the two runs of the power-down design did (159.2 and 140.4 CPU-minutes).
+**CPU time on the phase harness (DR26, DR28).** The final CI run of this design read 59.5 CPU-minutes in 222 runs,
+with no run over 204 s (function at ss_cold), against 140.4 CPU-minutes in 218 runs for the power-down design on a
+machine of the same kind (doc/cpu_time.md). code128 went from 2626 to 293 s and agree from 1585 to 130 s on the
+harness, ripple from 1270 to 348 s with one amplify a transient and KLU, and function from 770 to 584 s with KLU and
+its new codes. The two wake benches take 709 s against 450 s for the one before, and the model's 61 runs 687 s
+against 733 s. An earlier CI run of the same decks but for the shared wake run read 67.0 CPU-minutes, with its
+longest run at 267 s, and the same machine ran pm alone in 46.5 s early in the session and in 60 s later, so these
+figures carry a spread of a fifth to a third from the machine itself, as the two runs of the power-down design did
+(159.2 and 140.4 CPU-minutes).
 
 **Servo sweep at ss_cold.** In the model bench's op-amp sweep at ss_cold, most points of `dc vt 0.30 1.30 0.025`
 failed Newton from the point before within the DC sweep's default 50 iterations, fell through gmin and source
