@@ -11,7 +11,7 @@ ROUTED_NETLIST := build/flow/jarcap_seq.spice
 FLOW_HOME ?= /opt/orfs/flow
 FLOW_RESULTS := build/flow/results/sky130hd/jarcap_seq/base
 FLOW_INPUTS := flow/config.mk flow/jarcap_seq.sdc flow/keep_cells.tcl flow/skip_tree.tcl
-ARRAY_GDS := build/gds/jarcap_array.gds
+LAYOUT_GDS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/jarcap_*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check-tools seq flow array layout function test tcltests signoff clean
@@ -56,27 +56,27 @@ $(ROUTED_NETLIST): $(FLOW_RESULTS)/6_final.v flow/routed_netlist.tcl synth/netli
 array: | check-tools
 	tclsh spice/gen_array.tcl
 
-# Draw the capacitor array with the kit's generator; magic reads EOF instead of waiting after a script error
-layout: $(ARRAY_GDS)
-$(ARRAY_GDS): layout/jarcap_array.tcl | check-tools
+# Draw each analog block with the kit's generators; magic reads EOF instead of waiting after a script error
+layout: $(LAYOUT_GDS)
+build/gds/%.gds: layout/%.tcl | check-tools
 	@mkdir -p build/gds
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/jarcap_array.tcl \
-	  </dev/null >build/gds/jarcap_array.log 2>&1
-	@test -s $@ || { tail -20 build/gds/jarcap_array.log; echo "make: magic wrote no $@" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl \
+	  </dev/null >build/gds/$*.log 2>&1
+	@test -s $@ || { tail -20 build/gds/$*.log; echo "make: magic wrote no $@" >&2; exit 1; }
 
 # Run the whole DAC at tt and print its output per code
-function: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
+function: $(ROUTED_NETLIST) $(LAYOUT_GDS) | check-tools
 	signoff sim signoff/jarcap.toml function --corner tt
 
 tcltests: | check-tools
 	tclsh tests/all.tcl
 
-signoff: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
+signoff: $(ROUTED_NETLIST) $(LAYOUT_GDS) | check-tools
 	signoff run signoff/jarcap.toml
 
 # Everything CI runs
-test: $(ROUTED_NETLIST) $(ARRAY_GDS) tcltests | check-tools
+test: $(ROUTED_NETLIST) $(LAYOUT_GDS) tcltests | check-tools
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "== CPU time of the sign-off runs"; tclsh tools/cpu_table.tcl || status=1; \
@@ -89,40 +89,40 @@ EXTRA_JOBS ?= 2
 .PHONY: crossings mismatch blocks noise plots harness
 
 # Run the short benches once at each crossing
-crossings: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
+crossings: $(ROUTED_NETLIST) $(LAYOUT_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
 	set -o pipefail; signoff sim bench/extra/crossings.toml pm startup settle seq_gaps wake wake_skew pd_current \
 	  --corner ss_hot,ff_cold,ff_hot_low,ss_rc_low,ss_rc_low_fast,ff_rc_high,ff_rc_high_slow \
 	  -j $(EXTRA_JOBS) --out $(EXTRA_DIR)/crossings 2>&1 | tee $(EXTRA_DIR)/crossings.log
 
 # Run settle, pm and psrr with 20 seeds at their worst corners
-mismatch: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
+mismatch: $(ROUTED_NETLIST) $(LAYOUT_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
 	set -o pipefail; signoff sim bench/extra/mismatch.toml settle pm psrr \
 	  -j $(EXTRA_JOBS) --out $(EXTRA_DIR)/mismatch 2>&1 | tee $(EXTRA_DIR)/mismatch.log
 
 # Run code128 without mismatch and agree's transistor side on the routed sequencer, beside code128 on the phase
 # harness, and print the routed edge times that bench/phase_harness.spice copies
-harness: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
+harness: $(ROUTED_NETLIST) $(LAYOUT_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
 	set -o pipefail; signoff sim bench/extra/harness_check.toml harness_edges code128 code128_routed agree_routed \
 	  --corner tt,ss_cold,ff_hot --samples 0 -j $(EXTRA_JOBS) --out $(EXTRA_DIR)/harness 2>&1 | tee $(EXTRA_DIR)/harness.log
 
 # Run the block decks of the reset switch and the supply currents
-blocks: $(ARRAY_GDS) | check-tools
+blocks: $(LAYOUT_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
 	set -o pipefail; signoff sim bench/extra/blocks.toml reset_switch block_current power_down power_down_drift \
 	  -j $(EXTRA_JOBS) --out $(EXTRA_DIR)/blocks 2>&1 | tee $(EXTRA_DIR)/blocks.log
 
 # Estimate the output noise, after checking that the kit's poly resistors make thermal noise
-noise: $(ARRAY_GDS) | check-tools
+noise: $(LAYOUT_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
 	set -o pipefail; signoff sim bench/extra/noise.toml noise_resistor noise_dac --corner tt,ss_cold,ff_hot \
 	  -j $(EXTRA_JOBS) --out $(EXTRA_DIR)/noise 2>&1 | tee $(EXTRA_DIR)/noise.log
 
 # Draw the datasheet curves from fresh runs at tt: the model's worst seed, settling, loop gain and PSRR
 PLOT_RUNS = $(EXTRA_DIR)/plots
-plots: $(ROUTED_NETLIST) $(ARRAY_GDS) | check-tools
+plots: $(ROUTED_NETLIST) $(LAYOUT_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
 	signoff sim signoff/jarcap.toml model settle pm psrr --corner tt -j $(EXTRA_JOBS) --out $(PLOT_RUNS)
 	worst=$$(tclsh doc/plots/worst.tcl $(PLOT_RUNS)/spec/values.csv dnl) && \

@@ -53,15 +53,5 @@ XNpd_vn VN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 XPpd_cut SUP0 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum size, negligible in series with the stack's 40 um of length
 XNpd_su SU PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum size, holds only leakage once the stack is cut
 
-* Estimated wire loads
-Cw_vn VN VSS 10f
-Cw_vp VP VSS 10f
-Cw_nr NR VSS 5f
-Cw_su SU VSS 5f
-Cw_ibias IBIAS VSS 5f
-Cw_vc VC VSS 5f
-Cw_n1s N1S VSS 5f
-Cw_n2s N2S VSS 5f
-Cw_oc OC VSS 5f
 
 .ends jarcap_bias

@@ -80,14 +80,5 @@ XPpd_inv PD_B PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XPpd_ibias IBIAS PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum size for little load on IBIAS, still above the bias's 10 uA sink until the bias stops
 XNpd_n1 N1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum size, well under 1 fF on N1, still far above the first stage's 20 uA
 
-* Estimated wire loads
-Cw_inpf INPF VSS 10f
-Cw_tail TAIL VSS 10f
-Cw_tailm TAILM VSS 10f
-Cw_d1 D1 VSS 5f
-Cw_n1 N1 VSS 10f
-Cw_out OUT VSS 20f
-Cw_ibias IBIAS VSS 10f
-Cw_inn INN VSS 3f
 
 .ends jarcap_opamp
