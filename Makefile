@@ -5,7 +5,7 @@ export PDK_ROOT
 export TMPDIR := /tmp
 SHELL := /bin/bash
 
-TOOLS := tclsh yosys openroad sta ngspice magic iverilog vvp signoff patch
+TOOLS := tclsh yosys openroad sta ngspice magic iverilog vvp signoff patch gnuplot
 SEQ_NETLIST := build/seq/jarcap_seq.spice
 ROUTED_NETLIST := build/flow/jarcap_seq.spice
 FLOW_HOME ?= /opt/orfs/flow

@@ -28,13 +28,22 @@ if {[catch {
     for {set code 0} {$code < 256} {incr code} {
         lappend codes $code
     }
-    set blue [lindex $chart::palette 0]
-    set red [lindex $chart::palette 1]
-    chart::write_png $png chart::draw -title "DNL and INL, $label" -xlabel "Code" -panels [list \
-        [dict create ylabel "DNL (LSB)" guides [list -0.5 $blue 0.5 $blue] \
-            series [list [dict create label DNL x [lrange $codes 1 end] y $dnl colour $blue]]] \
-        [dict create ylabel "INL (LSB)" guides [list -1 $red 1 $red] \
-            series [list [dict create label INL x $codes y $inl colour $red]]]]
+    set script [string map [list %TITLE% "DNL and INL, $label"] {
+        set multiplot layout 2,1 title "%TITLE%"
+        set grid
+        set xrange [0:255]
+        set ylabel "DNL (LSB)"
+        plot @dnl@ using 1:2 with steps linewidth 1.2 linecolor rgb "#1f4e9a" title "DNL", \
+            0.5 with lines dashtype 2 linecolor rgb "#1f4e9a" notitle, \
+            -0.5 with lines dashtype 2 linecolor rgb "#1f4e9a" notitle
+        set xlabel "Code"
+        set ylabel "INL (LSB)"
+        plot @inl@ using 1:2 with lines linewidth 1.2 linecolor rgb "#c0392b" title "INL", \
+            1 with lines dashtype 2 linecolor rgb "#c0392b" notitle, \
+            -1 with lines dashtype 2 linecolor rgb "#c0392b" notitle
+        unset multiplot
+    }]
+    chart::render $png $script [dict create dnl [chart::rows [lrange $codes 1 end] $dnl] inl [chart::rows $codes $inl]]
 } message]} {
     puts stderr "linearity.tcl: $message"
     exit 1

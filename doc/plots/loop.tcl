@@ -43,11 +43,10 @@ if {[catch {
         error "pm_probes.txt spans [lindex $frequencies 0] to [lindex $frequencies end] Hz, 1 kHz to 1 GHz expected"
     }
 
-    set gain_series {}
-    set phase_series {}
-    set gain_dots {}
-    set phase_dots {}
-    set bars {}
+    set data {}
+    set gain_plots {}
+    set phase_plots {}
+    set marks {}
     set column 0
     set index 0
     foreach {state name figure} $states {
@@ -81,22 +80,36 @@ if {[catch {
             error "the margin of $name differs from $figure in $log by more than 0.5 deg"
         }
 
+        # Keep the curves, and mark the crossing with the margin as a bar above -180 deg
         set colour [lindex $chart::palette $index]
         set text [format "%s, %.1f MHz, margin %.1f deg" $name [expr {$crossing / 1e6}] $margin]
-        lappend gain_series [dict create label $text x $frequencies y $gains colour $colour]
-        lappend phase_series [dict create label $name x $frequencies y $phases colour $colour]
-        lappend gain_dots $crossing 0 $colour
-        lappend phase_dots $crossing [expr {$margin - 180}] $colour
-        lappend bars $crossing -180 [expr {$margin - 180}] $colour
+        dict set data gain_$state [chart::rows $frequencies $gains]
+        dict set data phase_$state [chart::rows $frequencies $phases]
+        lappend gain_plots "@gain_$state@ using 1:2 with lines linewidth 1.5 linecolor rgb \"$colour\" title \"$text\""
+        lappend phase_plots "@phase_$state@ using 1:2 with lines linewidth 1.5 linecolor rgb \"$colour\" title \"$name\""
+        append marks [format "set arrow %d from %g, -180 to %g, %g nohead linewidth 3 linecolor rgb \"%s\"\n" \
+            [expr {$index + 1}] $crossing $crossing [expr {$margin - 180}] $colour]
         incr index
     }
 
-    # Draw gain over phase, with the margin as a bar above -180 deg
-    chart::write_png $png chart::draw -title "Loop gain, $label" -xlabel "Frequency (Hz)" -logx 1 -panels [list \
-        [dict create ylabel "Loop gain (dB)" series $gain_series guides [list 0 $chart::muted] \
-            dots $gain_dots legend sw] \
-        [dict create ylabel "Loop phase (deg), margin as a bar above -180 deg" series $phase_series \
-            guides [list -180 $chart::muted] bars $bars dots $phase_dots]]
+    # Draw gain over phase
+    set script [string map [list %TITLE% "Loop gain, $label" %GAIN% [join $gain_plots ", "] \
+        %PHASE% [join $phase_plots ", "] %MARKS% $marks] {
+        set multiplot layout 2,1 title "%TITLE%"
+        set grid
+        set logscale x
+        set xrange [1e3:1e9]
+        set format x "%.0s%c"
+        set key bottom left
+        set ylabel "Loop gain (dB)"
+        plot %GAIN%, 0 with lines linecolor rgb "#7f7f7f" notitle
+        set xlabel "Frequency (Hz)"
+        set ylabel "Loop phase (deg), margin as a bar"
+        %MARKS%
+        plot %PHASE%, -180 with lines linecolor rgb "#7f7f7f" notitle
+        unset multiplot
+    }]
+    chart::render $png $script $data
 } message]} {
     puts stderr "loop.tcl: $message"
     exit 1

@@ -29,7 +29,8 @@ if {[catch {
     }
 
     # Rejection of each level, checked against the run's own figures
-    set series {}
+    set data {}
+    set plots {}
     set column 1
     set index 0
     foreach {code name} $levels {
@@ -40,25 +41,39 @@ if {[catch {
             set value [chart::value_at $frequencies $rejection $frequency]
             set printed [chart::read_figure $log psrr_${tag}_code${code}_db]
             chart::say [format "%s: %.2f dB at %s Hz, psrr_%s_code%d_db %.2f dB in the log" \
-                $name $value [plot::si $frequency] $tag $code $printed]
+                $name $value [format %g $frequency] $tag $code $printed]
             if {abs($value - $printed) > 0.1} {
                 error "the rejection of $name differs from psrr_${tag}_code${code}_db in $log by more than 0.1 dB"
             }
         }
-        lappend series [dict create label $name x $frequencies y $rejection colour [lindex $chart::palette $index]]
+        dict set data code$code [chart::rows $frequencies $rejection]
+        lappend plots "@code$code@ using 1:2 with lines linewidth 1.5 linecolor rgb \"[lindex $chart::palette $index]\" title \"$name\""
         incr column 3
         incr index
     }
 
-    # Draw the three levels with the rows' limits
-    set vlines {}
-    set dots {}
+    # Draw the three levels with the rows' limits as points
+    set marks ""
+    set number 0
     foreach {frequency limit} $limits {
-        lappend vlines $frequency $chart::muted "limit $limit dB"
-        lappend dots $frequency $limit $chart::muted
+        incr number
+        append marks [format "set label %d \"limit %g dB\" at %g, %g point pointtype 7 linecolor rgb \"#7f7f7f\" offset 1, -0.5\n" \
+            $number $limit $frequency $limit]
     }
-    chart::write_png $png chart::draw -title "Supply rejection, $label" -xlabel "Frequency (Hz)" -logx 1 \
-        -panels [list [dict create ylabel "PSRR, VDD to OUT (dB)" series $series vlines $vlines dots $dots legend sw]]
+    set script [string map [list %TITLE% "Supply rejection, $label" %PLOTS% [join $plots ", "] %MARKS% $marks] {
+        set title "%TITLE%"
+        set grid
+        set logscale x
+        set xrange [1e3:1e7]
+        set format x "%.0s%c"
+        set key bottom left
+        set xlabel "Frequency (Hz)"
+        set yrange [10:*]
+        set ylabel "PSRR, VDD to OUT (dB)"
+        %MARKS%
+        plot %PLOTS%
+    }]
+    chart::render $png $script $data {900 480}
 } message]} {
     puts stderr "psrr.tcl: $message"
     exit 1

@@ -53,16 +53,27 @@ if {[catch {
     chart::say [format "last sample outside the band at %.1f ns, %d samples in the window" $last_outside [llength $times]]
 
     # Draw the step over its error against the band
-    set blue [lindex $chart::palette 0]
-    set red [lindex $chart::palette 1]
-    chart::write_png $png chart::draw -title "Full-scale settling, $label" \
-        -xlabel "Time from the falling CLK edge (ns)" -xrange [list -$before_ns $after_ns] -panels [list \
-        [dict create ylabel "OUT (V), code 0 to 255" \
-            series [list [dict create label OUT x $times y $out colour $blue]]] \
-        [dict create ylabel "OUT minus final value (mV), 0.5 LSB band dashed" yrange {-10 10} \
-            series [list [dict create label error x $times y $error_mv colour $blue]] \
-            guides [list -$band_mv $red $band_mv $red] \
-            vlines [list $t_settle $red [format "%.0f ns" $t_settle] $limit_ns $chart::muted "limit $limit_ns ns"]]]
+    set script [string map [list %TITLE% "Full-scale settling, $label" %BEFORE% $before_ns %AFTER% $after_ns \
+        %BAND% $band_mv %SETTLE% $t_settle %SETTLE_TEXT% [format "%.0f ns" $t_settle] %LIMIT% $limit_ns] {
+        set multiplot layout 2,1 title "%TITLE%"
+        set grid
+        set key top right
+        set xrange [-%BEFORE%:%AFTER%]
+        set ylabel "OUT (V), code 0 to 255"
+        plot @out@ using 1:2 with lines linewidth 1.5 linecolor rgb "#1f4e9a" title "OUT"
+        set xlabel "Time from the falling CLK edge (ns)"
+        set ylabel "OUT minus final value (mV), 0.5 LSB band dashed"
+        set yrange [-10:10]
+        set arrow 1 from %SETTLE%, graph 0 to %SETTLE%, graph 1 nohead linecolor rgb "#c0392b"
+        set label 1 "%SETTLE_TEXT%" at %SETTLE%, graph 0.92 offset 0.5, 0 textcolor rgb "#c0392b"
+        set arrow 2 from %LIMIT%, graph 0 to %LIMIT%, graph 1 nohead linecolor rgb "#7f7f7f" dashtype 2
+        set label 2 "limit %LIMIT% ns" at %LIMIT%, graph 0.92 offset 0.5, 0 textcolor rgb "#7f7f7f"
+        plot @error@ using 1:2 with lines linewidth 1.5 linecolor rgb "#1f4e9a" title "error", \
+            %BAND% with lines dashtype 2 linecolor rgb "#c0392b" notitle, \
+            -%BAND% with lines dashtype 2 linecolor rgb "#c0392b" notitle
+        unset multiplot
+    }]
+    chart::render $png $script [dict create out [chart::rows $times $out] error [chart::rows $times $error_mv]]
 } message]} {
     puts stderr "settle.tcl: $message"
     exit 1
