@@ -380,6 +380,62 @@ units lost more than the routing's share.
 schematic is now the LVS reference and ideal elements fail LVS. The extraction gives 105 fF from S to ground against
 the 60 fF estimate, and 77 fF from B7 to ground against 82 fF.
 
+## Block layout
+
+**Cost of the ramp sources as separate devices.** Written with m, the ramp current sources of each bit took one
+mismatch draw. The schematic now has each of the 268 units (two diode units and 266 source units) as its own
+instance, as the drawn switches give them. Timed side by side before any block was drawn (`signoff sim
+signoff/jarcap.toml BENCH --corner tt`, both at once on the same machine), function took 235 s against 165 s with m,
+and a harness code128 run 9 to 10 s against 3 to 5 s. The first 2 us of the function deck, run alone with `rusage`,
+accepted the same 2,657 time points either way, and the matrix load grew from 31.4 s to 50.2 s, so the whole of the
+extra time is device evaluation. Function at ss_cold took 227 s. With the first drawn block (the bias) extracted in
+place, function took 229 s and a code128 run 6 to 7 s at tt.
+
+**Function run time with every block drawn.** With all four blocks extracted, function took 272 s at tt, and the
+same deck alone with `rusage` spent its time in about 600 time steps in the 10 ns after each CLK edge, where the
+sequencer's cells switch, with large steps in between. At the relative tolerance of 1e-4 that the other decks use,
+CI's share of the machine would have taken function at ss_cold over 300 s. The function deck now solves at a
+relative tolerance of 1e-3. Run both ways from the same run decks (`signoff sim signoff/jarcap.toml function --corner
+tt,ss_cold,ff_hot`, then copies of its run decks at 1e-4), OUT agreed within 9 uV at every code and corner, err_max_lsb
+within 0.003 LSB and dnl_mid_lsb within 0.001 LSB, and the runs took 127 to 142 s against about 250 s.
+
+**Offset from the drawn reset switch.** With every block extracted, the error of function rose by about 0.5 mV at
+every code (1.20 mV at code 0 at tt against 0.71 mV with only the bias drawn). The extraction couples S to PH1E by
+0.73 fF, and when PH1E falls at the start of amplify that charge lands on C_F, about 0.55 mV at 1.8 V. It is an
+offset, so it cancels in INL and DNL, and function stays at 0.46 LSB at ff_hot against its 1 LSB.
+
+**Generator units in Magic.** The op-amp's first script read the generated devices' diffusion offsets in Magic's
+internal units and placed the devices about 36 um off, and with `units microns` set before a generator call the
+generator drew devices of almost no size. The script now switches to microns only while it measures a placed
+device, and restores the units before the next generator call.
+
+**Integer division in placement.** The bias's first extraction held 15 NMOS against the schematic's 12, with the
+cascode and start-up gates floating. `$w / 2` in Tcl is an integer division, so the w = 5 and w = 1 devices sat
+0.5 um below their gate pads and the extractor split them. The script divides by 2.0.
+
+**Gate contact of a narrow two-finger NMOS.** A two-finger 0.42 um NMOS from the generator keeps a gate contact below
+the device even with its lower contacts turned off, and the op-amp's VSS strap shorted the power-down inverter's and
+N1 pull-down's gates to VSS (LVS). Each is now two one-finger devices, which LVS merges.
+
+**Serpentine length of the input filter resistor.** The op-amp's Rf first extracted as 93.75 um against 94.87 um,
+because the generator's length covers the legs without the bends. Legs of 15.84 um match. Note that the simulated
+extraction reads 95.19 um, so the filter resistor is simulated 0.3 % long.
+
+**Small metal shapes.** Magic's full rules found metal1 pads under the generator's unused lower gate contacts of
+0.15 um devices (minimum area), metal2 notches between via pads on 0.3 um stubs, metal3 notches on a 0.3 um VREFN
+bus, a via2 too close to a MIM's top plate (capm.8), Rz too close to the VSS ring (poly.9), and metal3 pads too small
+on via stacks. The pads, stubs and buses were widened (0.38, 0.4 and 0.5 um), OUT reaches Cc's bottom plate through a
+tab outside the plate, and Rz moved 1 um.
+
+**Charge from the ramp nets onto S.** When a SELN switch closes, the ramp net's wiring shares its charge with the
+bit's plate at once, and S dips with it. In the first drawing of the switches bit 7's ramp net carried 237 fF of
+wiring, and the lowest S in amplify at code 255 fell from 82.6 mV (schematic switches) to 41.5 mV at ff_hot, under
+the 50 mV that keeps the off reset switch from leaking. The units of each bit now fill whole rows of the source
+array, mirrored about the diode units at its centre, with tracks 1.2 um apart in the array and 1.4 um apart on the
+buses, and VREFN runs on a track above the units. Bit 7's ramp net carries 109 fF, and S falls to 55.9 mV at
+ff_hot (settle decks of the whole DAC with the extracted switches in place, before their layout key was added).
+Moving VREFN above the units first touched the top row's ramp0 rail (LVS short), so the array moved down 1.5 um.
+
 ## Measurements
 
 **Settling reference edge (DR11).** settle measured from PH2 rising, which lags the falling CLK edge by the non-overlap
