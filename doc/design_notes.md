@@ -401,8 +401,9 @@ within 0.003 LSB and dnl_mid_lsb within 0.001 LSB, and the runs took 127 to 142 
 
 **Offset from the drawn reset switch.** With every block extracted, the error of function rose by about 0.5 mV at
 every code (1.20 mV at code 0 at tt against 0.71 mV with only the bias drawn). The extraction couples S to PH1E by
-0.73 fF, and when PH1E falls at the start of amplify that charge lands on C_F, about 0.55 mV at 1.8 V. It is an
-offset, so it cancels in INL and DNL, and function stays at 0.46 LSB at ff_hot against its 1 LSB.
+0.73 fF, and when PH1E falls at the start of amplify that charge lands on C_F (0.55 mV at 1.8 V). It is an
+offset, so it cancels in INL and DNL, and function stays at 0.46 LSB at ff_hot against its 1 LSB. The 0.55 mV is a
+hand estimate, and the share of the drawn op-amp in the rise was not run apart.
 
 **Generator units in Magic.** The op-amp's first script read the generated devices' diffusion offsets in Magic's
 internal units and placed the devices about 36 um off, and with `units microns` set before a generator call the
