@@ -9,16 +9,16 @@
 * routed sequencer placed it while driving the core (bench/extra/harness_edges.spice at each corner). A new flow
 * netlist needs that run again and these times brought into step.
 * After CLK falls: code register output, then ph1e_raw, ph1_raw, ph2_raw and the PH2D gate's delayed input
-.param phase_code = {phase_corner(1.37n, 1.94n, 1.11n)}
-.param phase_ph1e_fall = {phase_corner(1.043n, 1.423n, 0.869n)}
-.param phase_ph1_fall = {phase_corner(4.333n, 6.981n, 3.390n)}
-.param phase_ph2_rise = {phase_corner(7.693n, 12.661n, 5.964n)}
-.param phase_ph2_on_rise = {phase_corner(10.878n, 18.071n, 8.395n)}
+.param phase_code = {phase_corner(1.667n, 2.496n, 1.296n)}
+.param phase_ph1e_fall = {phase_corner(1.138n, 1.591n, 0.935n)}
+.param phase_ph1_fall = {phase_corner(5.526n, 9.251n, 4.223n)}
+.param phase_ph2_rise = {phase_corner(10.014n, 17.092n, 7.589n)}
+.param phase_ph2_on_rise = {phase_corner(14.276n, 24.562n, 10.770n)}
 * After CLK rises: ph2_raw, the PH2D gate's delayed input, then ph1e_raw and ph1_raw
-.param phase_ph2_fall = {phase_corner(0.845n, 1.085n, 0.736n)}
-.param phase_ph2_on_fall = {phase_corner(3.530n, 5.453n, 2.923n)}
-.param phase_ph1e_rise = {phase_corner(4.887n, 7.926n, 3.851n)}
-.param phase_ph1_rise = {phase_corner(4.892n, 7.937n, 3.855n)}
+.param phase_ph2_fall = {phase_corner(0.936n, 1.231n, 0.800n)}
+.param phase_ph2_on_fall = {phase_corner(4.677n, 7.625n, 3.724n)}
+.param phase_ph1e_rise = {phase_corner(6.479n, 10.883n, 4.972n)}
+.param phase_ph1_rise = {phase_corner(6.489n, 10.901n, 4.979n)}
 * Whole ramp of each source edge, from the 10 to 90 % times of those nets
 .param phase_edge = {phase_corner(0.1n, 0.14n, 0.09n)}
 

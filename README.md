@@ -139,17 +139,17 @@ the ramp bias on VREFN draws current (datasheet, Power-down).
 ## Getting started
 
 You need these tools on PATH: `signoff` (the project's sign-off command), ngspice 45, Yosys with read_slang, Magic
-8.3, Icarus Verilog 12 or later (iverilog and vvp), OpenROAD with OpenSTA (openroad and sta), and tclsh with tcllib
+8.3, Icarus Verilog 12 or later (iverilog and vvp), OpenROAD with OpenSTA (openroad and sta), gnuplot, and tclsh with tcllib
 and tcltest. PDK_ROOT must hold sky130A (default /opt/pdk), and FLOW_HOME the OpenROAD flow scripts' flow folder
 with the sky130hd platform (default /opt/orfs/flow). A missing tool, kit or flow stops `make` with a message. The
-layout plot needs the klayout Python module ($PYTHON_EXE here), and the other plots need ImageMagick (magick).
+layout plots need the klayout Python module ($PYTHON_EXE here), and the curves and the Tcl tests need gnuplot.
 
 | command | what it does |
 |---|---|
 | `make` | synthesises, places and routes the sequencer, draws the array and runs the whole DAC at tt, printing OUT and its error at each code |
 | `make test` | what CI runs: the Tcl tests, `signoff run` on each configuration in signoff/, the CPU table and signoff/pending |
 | `make flow` | places and routes the sequencer with the stock OpenROAD flow (flow/README.md) and writes build/flow/jarcap_seq.spice with each net's wire capacitance |
-| `make layout` | draws the array with layout/jarcap_array.tcl into build/gds/jarcap_array.gds |
+| `make layout` | draws the array, op-amp, bias and switches with their scripts in layout/ into build/gds/CELL.gds |
 | `make array` | types out spice/jarcap_array.spice again from spice/gen_array.tcl |
 | `make crossings` | runs pm, startup, settle and seq_gaps once at each crossing corner, outside CI (doc/crossings.md) |
 | `make mismatch` | runs settle, pm and psrr with 20 seeds at their worst corners, outside CI (doc/mismatch.md) |
@@ -162,19 +162,19 @@ layout plot needs the klayout Python module ($PYTHON_EXE here), and the other pl
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list. Set EXTRA_OUT=DIR to move the run folders of the targets that run outside CI.
 
-To redraw the layout plot, run `$PYTHON_EXE doc/render_array.py` after `make layout`.
+To redraw the layout plots, run `$PYTHON_EXE doc/render_layout.py` after `make layout`.
 
 ## Project layout
 
 | folder | contents |
 |---|---|
-| spice/ | blocks, one a file, and the array's generator |
+| spice/ | blocks, one a file, the array's generator and the writer of the switches' ramp source units |
 | rtl/, synth/ | sequencer, the real-number model of the DAC, and the sequencer's Yosys synthesis with the SPICE netlist writer |
 | flow/ | the OpenROAD flow's configuration and constraints for the sequencer, the flow bench and the routed netlist's writer |
 | tb/ | Icarus testbenches of the sequencer around the model, the reset test, the model's code sweep, and a delay model of the kit's delay cell |
-| layout/ | Magic script that draws the array and C_F |
-| bench/ | ngspice decks for the sign-off rows, their shared measurements in bench/measure/, the model and agree benches (Tcl around one ngspice session), the block decks in bench/blocks/, the noise decks in bench/noise/ and the configurations of the runs outside CI in bench/extra/ |
+| layout/ | Magic scripts that draw the array and C_F, the op-amp, the bias and the switches, one a block |
+| bench/ | ngspice decks for the sign-off rows, their shared measurements in bench/measure/, the bodies of pm, startup and settle in bench/body/ that the drawn blocks' decks in bench/cells/ share, the model and agree benches (Tcl around one ngspice session), the block decks in bench/blocks/, the noise decks in bench/noise/ and the configurations of the runs outside CI in bench/extra/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | Tcl tests with their decks in tests/cases/, and planted faults in tests/faults/ |
-| tools/ | CPU table of a sign-off run, the linearity code (end-point INL, DNL, gain and offset) and the chart writer |
-| doc/ | datasheet, design notes, design review, CPU time, the crossings and mismatch records, the curves and the scripts in doc/plots/ that draw them |
+| tools/ | CPU table of a sign-off run and the linearity code (end-point INL, DNL, gain and offset) |
+| doc/ | datasheet, design notes, design review, CPU time, the crossings and mismatch records, the curves and the scripts in doc/plots/ that draw them with gnuplot, and the layout plots with their script |

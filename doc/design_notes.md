@@ -405,6 +405,14 @@ every code (1.20 mV at code 0 at tt against 0.71 mV with only the bias drawn). T
 offset, so it cancels in INL and DNL, and function stays at 0.46 LSB at ff_hot against its 1 LSB. The 0.55 mV is a
 hand estimate, and the share of the drawn op-amp in the rise was not run apart.
 
+**Kit cells from their layout.** With all four blocks drawn, signoff still marked every row "on the schematic",
+because the sequencer's and the benches' kit cells were simulated from the kit's netlists, which carry no wiring
+inside the cell. signoff/jarcap.toml now lists each kit cell that a deck uses with the kit's own layout, extracted
+like the blocks. seq_gaps at ff_hot then read 3.35 ns against 2.57 ns, because the extracted cells' inner wiring
+slows the delay chains, and function at tt moved by 0.002 LSB and took about 11 % longer (both `signoff sim` at one
+corner, with and without the cells listed, run side by side). The phase harness copies the routed sequencer's edge
+times, so they were measured again on the extracted cells (`make harness`).
+
 **Generator units in Magic.** The op-amp's first script read the generated devices' diffusion offsets in Magic's
 internal units and placed the devices about 36 um off, and with `units microns` set before a generator call the
 generator drew devices of almost no size. The script now switches to microns only while it measures a placed
