@@ -127,9 +127,9 @@ plots: $(ROUTED_NETLIST) $(LAYOUT_GDS) | check-tools
 	signoff sim signoff/jarcap.toml model settle pm psrr --corner tt -j $(EXTRA_JOBS) --out $(PLOT_RUNS)
 	worst=$$(tclsh doc/plots/worst.tcl $(PLOT_RUNS)/spec/values.csv dnl) && \
 	  tclsh doc/plots/linearity.tcl $(PLOT_RUNS)/spec/model/$$worst/model_codes.txt "model, worst of 20 seeds at tt"
-	tclsh doc/plots/settle.tcl $(PLOT_RUNS)/spec/settle/tt "tt, extracted array, transistors"
-	tclsh doc/plots/loop.tcl $(PLOT_RUNS)/spec/pm/tt "tt, extracted array, transistors"
-	tclsh doc/plots/psrr.tcl $(PLOT_RUNS)/spec/psrr/tt "tt, extracted array, transistors"
+	tclsh doc/plots/settle.tcl $(PLOT_RUNS)/spec/settle/tt "tt, every block extracted"
+	tclsh doc/plots/loop.tcl $(PLOT_RUNS)/spec/pm/tt "tt, every block extracted"
+	tclsh doc/plots/psrr.tcl $(PLOT_RUNS)/spec/psrr/tt "tt, every block extracted"
 
 clean:
 	rm -rf build
