@@ -91,23 +91,34 @@ datasheet, doc/datasheet.md, has the curves and the noise estimate. signoff/pend
 that is missed, only the parts not built yet: the drawn op-amp, bias and switches, the start-up fault in the bias's
 layout, the assembled macro and the 10-bit split-array version.
 
-## Drawn array
+## Drawn blocks
 
-![Drawn array](doc/jarcap_array.png)
+![Drawn op-amp](doc/jarcap_opamp.png)
 
-layout/jarcap_array.tcl places the array and C_F with Magic and the kit's cap_mim_m3_1 generator, one 2 x 2 um unit
-at a time, on a grid of 16 by 32 units inside one ring of 100 dummies (12,466 um2). C_F takes every other site in a
-checkerboard, so each of its 256 units sits between bit units. Each bit's units lie in row pairs mirrored about the
-centre, and bits 3 to 0 and BT share the two centre rows. S runs on metal4 over its units, and each row's bottom-plate
-tracks run on metal2 under the plates to metal3 buses at the right edge. The script writes
-build/gds/jarcap_array.gds, and `signoff run signoff/jarcap_array.toml` checks DRC and LVS and runs the array bench
-on the extracted netlist with the seed's mismatch. In the CI run of 2026-12-25, DRC found no errors, LVS matched, and
-the layout fault (tests/faults/array_bit_swap.patch, which draws two B2 units on B1) was caught by LVS.
+Each analog block is drawn by its own Magic script in layout/, from the kit's device generators, and `make layout`
+writes build/gds/CELL.gds for all four. Every whole-DAC bench simulates the four blocks as extracted (capacitance
+only), and the kit's cells of the sequencer and the benches' drivers as extracted from the kit's own layout. Each
+block also has its own configuration, signoff/CELL.toml, which checks DRC with the kit's KLayout deck and Magic's full
+rules, LVS against the block's schematic, and one row on that block alone with the other blocks from their
+schematics.
 
-| row | limit | tt | ss_cold | ff_hot | source |
-|---|---|---|---|---|---|
-| DNL from the bit charges against C_F, end-point LSB, 20 seeds | at most 0.5 LSB | 0.05 to 0.13 LSB | 0.04 to 0.12 LSB | 0.05 to 0.14 LSB | array, extracted |
-| gain error, C_F against all bits and BT, 20 seeds | within 0.1 % | -0.069 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted |
+| block | script | size | area | row of its own configuration |
+|---|---|---|---|---|
+| array and C_F | layout/jarcap_array.tcl | 100.4 x 124.1 um | 12,466 um2 | array_dnl and the gain error, 20 seeds |
+| op-amp | layout/jarcap_opamp.tcl | 97.7 x 65.0 um | 6,348 um2 | opamp_pm_reset, phase margin in reset |
+| bias | layout/jarcap_bias.tcl | 157.3 x 50.3 um | 7,911 um2 | bias_startup_1ms, current after a 1 ms ramp |
+| switches | layout/jarcap_switches.tcl | 214.1 x 97.5 um | 20,871 um2 | switches_settling, full-scale settling |
+
+The array places its 512 units and C_F in common centroid, one 2 x 2 um cap_mim_m3_1 at a time, on a grid of 16 by
+32 units inside one ring of 100 dummies. C_F takes every other site in a checkerboard, each bit's units lie in row
+pairs mirrored about the centre, S runs on metal4 over its units, and each row's bottom-plate tracks run on metal2
+under the plates to metal3 buses at the right edge. The op-amp's input pair sits in its own n-well tied to TAIL, its
+16 fingers interdigitated with a dummy at each end, and INN leaves on a short stub at the edge that faces the array.
+The bias has its mirror pair interdigitated and Nm1 in the middle of the four Nm2 units. The switches place the
+reset and C_F switches at the S, F and OUT ports, each bit's gates beside its B port, and the 268 ramp source units
+as separate devices in one array under a metal4 shield on VREFN, with the two diode units at its centre. The block
+table of doc/datasheet.md gives the details, and the other three plots are doc/jarcap_array.png,
+doc/jarcap_bias.png and doc/jarcap_switches.png.
 
 ## Ports
 

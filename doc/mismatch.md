@@ -2,13 +2,13 @@
 
 In sign-off, only the code128 and model benches take mismatch samples. The settle, pm and psrr benches were also
 run with 20 seeds of the kit's mismatch sections, each at the corner where its figure is worst. The seeds vary the
-op-amp, bias and switch transistors and the MIM units of the array together. The runs simulate the schematic op-amp,
-bias and switches and the routed sequencer (build/flow/jarcap_seq.spice, each net's wire capacitance from the flow)
-on the kit's transistor-level cells, with the array as extracted from build/gds/jarcap_array.gds. The figures below
-are from one `make mismatch` run of 2026-12-26 on commit 7297296, the design whose wake count RST_N empties, with the
-sign-off options of signoff/jarcap.toml (the 1 TOhm node shunt, the raised operating-point iteration limit and the
-200 us fallback operating point). settle, pm and psrr use the default solver. No operating point fell back to a
-transient one in this run.
+op-amp, bias and switch transistors and the MIM units of the array together. The runs simulate the drawn op-amp, bias, switches and array, each extracted from its GDS in build/gds/, and the
+routed sequencer (build/flow/jarcap_seq.spice, each net's wire capacitance from the flow) on the kit's cells
+extracted from the kit's own layout. Each of the 268 ramp source units of the switches is its own extracted device
+and takes its own draw. The figures below are from one `make mismatch` run of 2026-12-26 on the design of commit
+55dc287, with the sign-off options of signoff/jarcap.toml (the 1 TOhm node shunt, the raised operating-point
+iteration limit and the 200 us fallback operating point). settle, pm and psrr use the default solver. No operating
+point fell back to a transient one in this run, and 13 of the 69 converged by gmin stepping.
 
 ## Rows
 
@@ -26,22 +26,24 @@ array are those of sign-off. Each row must hold at every seed.
 
 ## Running
 
-From the project root, with build/flow/jarcap_seq.spice and build/gds/jarcap_array.gds built, type:
+From the project root, with build/flow/jarcap_seq.spice and the four blocks in build/gds/ built, type:
 
 ```
-make mismatch EXTRA_OUT=/tmp/extra2
+make mismatch EXTRA_OUT=/tmp/extra2 EXTRA_JOBS=3
 ```
 
 This runs the following command and writes its output to /tmp/extra2/mismatch.log:
 
 ```
-signoff sim bench/extra/mismatch.toml settle pm psrr -j 2 --out /tmp/extra2/mismatch
+signoff sim bench/extra/mismatch.toml settle pm psrr -j 3 --out /tmp/extra2/mismatch
 ```
 
 Without EXTRA_OUT the run folders go to build/extra. The seeds are 1 to 20, the same in every run. Because no
 corner is named, the command also runs the sign-off rows of the three benches once at tt, ss_cold and ff_hot
 without mismatch. Each run keeps its deck and run.log in mismatch/spec/BENCH/CORNER_sample_N, and the table of rows
-is in mismatch/spec/table.md. The 69 runs took about 7 minutes with six at a time (EXTRA_JOBS=6, the default is 2).
+is in mismatch/spec/table.md. The 69 runs of the record took about 42 minutes with three at a time (EXTRA_JOBS=3,
+the default is 2) on an 8-core machine that was also running the crossings and harness runs, 115 CPU-minutes by the
+run folders.
 
 ## Results
 
@@ -49,63 +51,59 @@ Every row held at every seed.
 
 | seeds | corner | bench | figure | worst | spread | limit | result |
 |---|---|---|---|---|---|---|---|
-| 1 to 20 | ss_cold | settle | t_settle_ns | 325.5 ns (seed 13) | 260.9 to 325.5 ns | at most 450 ns | met |
-| 1 to 20 | ss_cold | settle | s_min_mv | 184.6 mV (seed 9) | 184.6 to 201.2 mV | at least 50 mV | met |
-| 1 to 20 | ff_hot | pm | pm_reset_deg | 63.2 deg (seed 16) | 63.2 to 64.9 deg | at least 55 deg | met |
-| 1 to 20 | ff_hot | pm | pm_amplify_deg | 86.7 deg (seed 13) | 86.7 to 87.7 deg | at least 55 deg | met |
-| 1 to 20 | ss_cold | psrr | psrr_10k_db | 57.3 dB (seed 14) | 57.3 to 61.1 dB | at least 50 dB | met |
-| 1 to 20 | ss_cold | psrr | psrr_1m_db | 47.16 dB (seed 17) | 47.16 to 47.81 dB | at least 15 dB | met |
+| 1 to 20 | ss_cold | settle | t_settle_ns | 316.7 ns (seed 6) | 278.7 to 316.7 ns | at most 450 ns | met |
+| 1 to 20 | ss_cold | settle | s_min_mv | 171.2 mV (seed 13) | 171.2 to 183.2 mV | at least 50 mV | met |
+| 1 to 20 | ff_hot | pm | pm_reset_deg | 63.4 deg (seed 10) | 63.4 to 66.2 deg | at least 55 deg | met |
+| 1 to 20 | ff_hot | pm | pm_amplify_deg | 86.9 deg (seed 12) | 86.9 to 88.3 deg | at least 55 deg | met |
+| 1 to 20 | ss_cold | psrr | psrr_10k_db | 56.9 dB (seed 17) | 56.9 to 59.0 dB | at least 50 dB | met |
+| 1 to 20 | ss_cold | psrr | psrr_1m_db | 45.06 dB (seed 17) | 45.06 to 45.65 dB | at least 15 dB | met |
 
 The figures of each seed are listed below. Settling and the lowest S are at ss_cold, the phase margins at ff_hot
 and the rejection at ss_cold.
 
 | seed | t_settle_ns | s_min_mv | pm_reset_deg | pm_amplify_deg | psrr_10k_db | psrr_1m_db |
 |---|---|---|---|---|---|---|
-| 1 | 304.0 | 194.5 | 63.3 | 87.3 | 60.1 | 47.65 |
-| 2 | 271.1 | 189.1 | 64.1 | 87.7 | 59.1 | 47.53 |
-| 3 | 283.8 | 187.8 | 64.6 | 87.3 | 58.4 | 47.61 |
-| 4 | 289.3 | 201.2 | 63.2 | 87.0 | 58.5 | 47.51 |
-| 5 | 305.3 | 188.8 | 63.6 | 87.5 | 61.1 | 47.81 |
-| 6 | 292.7 | 190.5 | 63.5 | 87.4 | 59.7 | 47.60 |
-| 7 | 308.6 | 197.0 | 63.8 | 87.2 | 58.9 | 47.47 |
-| 8 | 275.7 | 188.0 | 63.4 | 87.3 | 60.2 | 47.62 |
-| 9 | 291.2 | 184.6 | 63.8 | 87.4 | 57.7 | 47.29 |
-| 10 | 301.8 | 191.4 | 64.3 | 86.9 | 58.8 | 47.33 |
-| 11 | 288.2 | 188.4 | 63.3 | 87.6 | 60.9 | 47.76 |
-| 12 | 282.8 | 185.9 | 63.4 | 87.2 | 60.0 | 47.66 |
-| 13 | 325.5 | 191.2 | 64.7 | 86.7 | 59.8 | 47.64 |
-| 14 | 272.5 | 192.8 | 64.9 | 87.2 | 57.3 | 47.61 |
-| 15 | 302.2 | 192.2 | 64.5 | 87.4 | 58.1 | 47.32 |
-| 16 | 277.3 | 191.3 | 63.2 | 87.7 | 59.7 | 47.63 |
-| 17 | 292.4 | 192.2 | 63.7 | 87.6 | 57.7 | 47.16 |
-| 18 | 270.6 | 195.8 | 64.4 | 86.8 | 59.7 | 47.69 |
-| 19 | 260.9 | 187.1 | 64.7 | 87.4 | 58.0 | 47.44 |
-| 20 | 291.2 | 193.8 | 64.0 | 87.0 | 60.8 | 47.77 |
+| 1 | 292.6 | 178.9 | 66.2 | 87.6 | 58.6 | 45.57 |
+| 2 | 291.4 | 176.8 | 65.1 | 87.8 | 58.4 | 45.61 |
+| 3 | 284.4 | 174.9 | 64.6 | 87.8 | 58.6 | 45.37 |
+| 4 | 278.7 | 171.9 | 64.9 | 88.3 | 58.7 | 45.35 |
+| 5 | 296.7 | 175.5 | 65.5 | 87.3 | 58.5 | 45.36 |
+| 6 | 316.7 | 178.8 | 64.9 | 87.9 | 58.4 | 45.40 |
+| 7 | 305.1 | 174.2 | 64.2 | 87.6 | 58.5 | 45.50 |
+| 8 | 301.7 | 176.1 | 64.1 | 87.0 | 58.3 | 45.49 |
+| 9 | 307.0 | 183.2 | 64.4 | 87.7 | 57.8 | 45.41 |
+| 10 | 301.3 | 178.4 | 63.4 | 87.4 | 57.1 | 45.50 |
+| 11 | 290.3 | 177.8 | 64.8 | 87.6 | 58.9 | 45.65 |
+| 12 | 309.7 | 175.9 | 64.2 | 86.9 | 58.7 | 45.43 |
+| 13 | 296.2 | 171.2 | 64.6 | 87.3 | 59.0 | 45.60 |
+| 14 | 290.7 | 174.6 | 63.9 | 87.7 | 59.0 | 45.54 |
+| 15 | 304.1 | 179.6 | 65.3 | 87.5 | 58.7 | 45.52 |
+| 16 | 306.4 | 176.8 | 64.0 | 87.0 | 57.2 | 45.10 |
+| 17 | 314.9 | 179.1 | 63.7 | 87.6 | 56.9 | 45.06 |
+| 18 | 304.6 | 182.9 | 64.9 | 87.7 | 58.2 | 45.36 |
+| 19 | 304.2 | 174.4 | 65.2 | 87.5 | 57.0 | 45.30 |
+| 20 | 310.8 | 182.5 | 64.4 | 87.8 | 56.9 | 45.13 |
 
 The same command gave these figures without mismatch.
 
 | corner | t_settle_ns | s_min_mv | pm_reset_deg | pm_amplify_deg | psrr_10k_db | psrr_1m_db |
 |---|---|---|---|---|---|---|
-| tt | 187.4 | 138.9 | 68.8 | 91.6 | 64.3 | 50.85 |
-| ss_cold | 290.8 | 191.4 | 72.5 | 95.7 | 59.7 | 47.62 |
-| ff_hot | 192.0 | 93.0 | 63.7 | 87.2 | 63.8 | 51.83 |
+| tt | 192.1 | 113.2 | 69.6 | 91.8 | 63.7 | 47.94 |
+| ss_cold | 298.0 | 175.4 | 73.1 | 95.8 | 59.0 | 45.50 |
+| ff_hot | 208.1 | 59.2 | 64.6 | 87.6 | 63.2 | 48.42 |
 
 ## Reading the results
 
-Settling spreads the most. Its seeds average 289.4 ns with a standard deviation of 15.7 ns, against 290.8 ns
-without mismatch. The worst seed (seed 13, 325.5 ns) leaves 124.5 ns of margin at ss_cold, more than the 100 ns that
-the settling budget of the plan keeps there. The slow seeds are not those with the lowest S. The seeds draw
-differently from the record before this one (worst 320.6 ns at seed 9). The sequencer and the bench start changed
-between the two, and the draws were not traced device by device.
+Settling spreads the most. Its seeds average 300.4 ns with a standard deviation of 10.1 ns, against 298.0 ns
+without mismatch. The worst seed (seed 6, 316.7 ns) leaves 133 ns of margin at ss_cold, more than the 100 ns that
+the settling budget of the plan keeps there. The slow seeds are not those with the lowest S.
 
-The spread comes from the ones' ramp. In an earlier run, with the first drawing of the array (before each row's
-tracks were spread apart) and the earlier op-amp and bias, copies of the run decks of seeds 5 and 19 at ss_cold that
-also saved B7 were run, where the two seeds settled in 357 ns and 292 ns. B7 reached 0.32 V at 764 ns in seed 5 and
-at 707 ns in seed 19 (CLK falls at 501 ns), and OUT crossed 1.2 V at 748 ns and 698 ns. The ramp's current sources
-and their bias diode are kit devices written with m, so each source takes a single mismatch draw of one W = 1 um, L
-= 2 um unit in weak inversion. Drawn as separate units, the 131 units of bit 7 would average their errors, so these
-runs overstate the settling spread.
+The spread comes from the ones' ramp, whose current sources now draw unit by unit. In the record before the blocks
+were drawn, each bit's sources were one kit device written with m and took a single draw, and the settling seeds
+spread with a standard deviation of 15.7 ns to a worst of 325.5 ns. Drawn as separate units, the 131 units of bit 7
+average their errors, so the spread shrank by about a third, as expected.
 
-The phase margins move by at most 1.2 deg from the run without mismatch, and the lowest reset margin is 8.2 deg
-above the row. PSRR at 10 kHz moves between 2.4 dB lower and 1.4 dB higher, and the worst seed keeps 7.3 dB over its
-row. PSRR at 1 MHz moves by less than 0.5 dB.
+The phase margins move by at most 1.6 deg from the run without mismatch, and the lowest reset margin is 8.4 deg
+above the row. PSRR at 10 kHz moves by at most 2.1 dB, and the worst seed keeps 6.9 dB over its row. PSRR at 1 MHz
+moves by less than 0.5 dB. Without mismatch it reads 45.5 dB at ss_cold with every block drawn, 2.1 dB under the
+47.6 dB of the schematic blocks, still 20 dB over the stretch row.
