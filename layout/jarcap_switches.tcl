@@ -190,6 +190,7 @@ set row_x 2.0
 set previous_l 0
 set previous_well ""
 set wells {}
+set previous_name ""
 foreach {name type w l drain gate source body} $row_devices {
     set p_type [string match pfet* $type]
     set well [expr {$p_type ? $body : "sub"}]
@@ -198,7 +199,11 @@ foreach {name type w l drain gate source body} $row_devices {
         if {$well ne $previous_well} {
             set row_x [expr {$row_x + $well_gap}]
         }
+        if {$previous_name eq "reset"} {
+            set row_x [expr {$row_x + $lane_pitch}]
+        }
     }
+    set previous_name $name
     set x $row_x
     if {$name eq "n7_switch"} {
         set slice_start [expr {$x - $l / 2.0 - 0.65 - $lane_pitch}]
@@ -211,6 +216,11 @@ foreach {name type w l drain gate source body} $row_devices {
     set drain_lane [expr {$x - $l / 2.0 - 0.65}]
     set source_lane [expr {$x + $l / 2.0 + 0.65}]
     set gate_lane [expr {$drain_lane - $lane_pitch}]
+
+    # Run the reset switch's gate lane beyond OUT, because a PH1E lane beside S puts its falling edge onto C_F
+    if {$name eq "reset"} {
+        set gate_lane [expr {$source_lane + $lane_pitch}]
+    }
     set gate_y [expr {$w / 2.0 + ($p_type ? 0.395 : 0.35)}]
     set ring_y [expr {$w / 2.0 + ($p_type ? 0.83 : 0.785)}]
 

@@ -399,19 +399,14 @@ relative tolerance of 1e-3. Run both ways from the same run decks (`signoff sim 
 tt,ss_cold,ff_hot`, then copies of its run decks at 1e-4), OUT agreed within 9 uV at every code and corner, err_max_lsb
 within 0.003 LSB and dnl_mid_lsb within 0.001 LSB, and the runs took 127 to 142 s against about 250 s.
 
-**Offset from the drawn reset switch.** With every block extracted, the error of function rose by about 0.5 mV at
-every code (1.20 mV at code 0 at tt against 0.71 mV with only the bias drawn). The extraction couples S to PH1E by
-0.73 fF, and when PH1E falls at the start of amplify that charge lands on C_F (0.55 mV at 1.8 V). It is an
-offset, so it cancels in INL and DNL, and function stays at 0.46 LSB at ff_hot against its 1 LSB. The 0.55 mV is a
-hand estimate, and the share of the drawn op-amp in the rise was not run apart.
-
-**Kit cells from their layout.** With all four blocks drawn, signoff still marked every row "on the schematic",
-because the sequencer's and the benches' kit cells were simulated from the kit's netlists, which carry no wiring
-inside the cell. signoff/jarcap.toml now lists each kit cell that a deck uses with the kit's own layout, extracted
-like the blocks. seq_gaps at ff_hot then read 3.35 ns against 2.57 ns, because the extracted cells' inner wiring
-slows the delay chains, and function at tt moved by 0.002 LSB and took about 11 % longer (both `signoff sim` at one
-corner, with and without the cells listed, run side by side). The phase harness copies the routed sequencer's edge
-times, so they were measured again on the extracted cells (`make harness`).
+**Offset from the drawn reset switch.** With every block first extracted, the error of function rose by about
+0.5 mV at every code (1.20 mV at code 0 at tt against 0.71 mV with only the bias drawn), and the reset switch's
+channel charge at OUT (bench/blocks/reset_switch.spice, `make blocks`) read 1.69 mV at ff_hot against its 1.2 mV
+target. The switches' extraction coupled S to PH1E by 0.73 fF, because the reset switch's gate lane ran up to the
+top edge on metal3 0.7 um from the S lane, and when PH1E falls at the start of amplify that charge lands on C_F
+(0.55 mV at 1.8 V by hand). The gate lane now runs on the far side of the OUT lane, which cuts the coupling to
+0.08 fF, and the channel charge reads 0.52 to 1.12 mV over the three corners (`signoff sim bench/extra/blocks.toml
+reset_switch`).
 
 **Generator units in Magic.** The op-amp's first script read the generated devices' diffusion offsets in Magic's
 internal units and placed the devices about 36 um off, and with `units microns` set before a generator call the
