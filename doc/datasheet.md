@@ -198,8 +198,9 @@ make, are in doc/crossings.md and doc/mismatch.md.
 
 ## Curves
 
-Every curve is drawn by a committed script from the output of a run, and `make plots` makes those runs at tt and
-redraws them (about 4 minutes on two cores). The curves below are from the `make plots` run of 2026-12-25.
+Every curve is drawn with gnuplot by a committed script from the output of a run, and `make plots` makes those runs
+at tt and redraws them. The curves below are from the `make plots` run of 2026-12-26 on the drawn design, with every
+block extracted.
 
 ![DNL and INL](jarcap_linearity.png)
 
@@ -209,23 +210,48 @@ DNL and INL against code from the model at the worst of the 20 seeds at tt (seed
 ![Full-scale settling](jarcap_settle.png)
 
 OUT for a step from code 0 to code 255, from the falling CLK edge, with the 0.5 LSB band around the value after
-3 us, on transistors with the extracted array at tt (187.4 ns), drawn by doc/plots/settle.tcl.
+3 us, at tt (192.1 ns), drawn by doc/plots/settle.tcl.
 
 ![Loop gain](jarcap_loop.png)
 
 Loop gain and phase in reset and in amplify at OUT = 0.30 V and 1.30 V, from the pm bench at tt, drawn by
 doc/plots/loop.tcl. A Tian probe breaks each loop between the op-amp and OUT, with the core's own switches,
-array and load around it.
+array and load around it. The reset loop crosses unity gain at 12.4 MHz with 69.6 deg of margin.
 
 ![PSRR](jarcap_psrr.png)
 
 PSRR from VDD to OUT with the switches held in amplify at codes 0, 128 and 255, from the psrr bench at tt, drawn by
 doc/plots/psrr.tcl.
 
+## Layout
+
+Each analog block is drawn by its own Magic script in layout/, from the kit's device generators (MOS, res_high_po,
+res_generic_nd and cap_mim_m3_1), and `make layout` writes build/gds/CELL.gds for the four. The blocks are not yet
+placed together in one macro. Every whole-DAC bench simulates them extracted (capacitance only), with the routed
+sequencer's kit cells extracted from the kit's own layout. Each block has its own sign-off configuration,
+signoff/CELL.toml, with DRC in the kit's KLayout deck and Magic's full rules, LVS against the block's schematic and
+one row on the block alone, in which the other blocks are simulated from their schematics.
+
+| block | size | area | devices | matching and arrangement |
+|---|---|---|---|---|
+| array and C_F | 100.4 x 124.1 um | 12,466 um2 | 512 units of C_F, the bits and BT, and 100 dummies, each a 2 x 2 um cap_mim_m3_1 | common centroid, each bit's units in row pairs mirrored about the centre, C_F in a checkerboard with them, one ring of dummies, S on metal4 over its units |
+| op-amp | 97.7 x 65.0 um | 6,348 um2 | 53, and two shorted dummies | input pair in its own n-well on TAIL, 16 fingers interdigitated with a dummy at each end, Rsa and Rsb side by side, mirror interdigitated, diode in the middle of the load and tail row, Cc and Rz beside N1 and OUT, INN on a short stub at the edge that faces the array |
+| bias | 157.3 x 50.3 um | 7,911 um2 | 28 | PMOS mirror interdigitated, Nm1 in the middle of the four Nm2 units, the n-diffusion resistor and the 1 MOhm res_high_po as serpentines, guard rings |
+| switches | 214.1 x 97.5 um | 20,871 um2 | 334 | reset and C_F switches at the S, F and OUT ports, NMOS only on S, each bit's gates beside its B port, the 268 ramp source units as separate devices in one array with the two diode units at its centre under a metal4 shield on VREFN, the vb decap under its MIM |
+
+The sizes and areas are those of each GDS that `make layout` writes, and the device counts are those that LVS
+compares. The op-amp's INN couples to TAIL by 1.38 fF and to no other net that follows VDD, and the switches' S
+couples to OUT by 0.79 fF and to PH1E by 0.73 fF, by the extractions of the blocks' own sign-off runs.
+
+![Drawn op-amp](jarcap_opamp.png)
+
+![Drawn bias](jarcap_bias.png)
+
+![Drawn switches](jarcap_switches.png)
+
 ![Drawn array](jarcap_array.png)
 
-The drawn array and C_F (12,466 um2, the area that the CI run of 2026-12-25 reports for jarcap_array), drawn by
-doc/render_array.py from the GDS that `make layout` writes.
+The plots are drawn by doc/render_layout.py from the GDS files that `make layout` writes.
 
 ## Noise
 
