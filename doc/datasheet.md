@@ -256,21 +256,21 @@ The plots are drawn by doc/render_layout.py from the GDS files that `make layout
 ## Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figures below are an
-estimate from .noise with the DAC held in each phase. They come from a `make noise` run of 2026-12-25
-(bench/extra/noise.toml), with the extracted array and the schematic op-amp, bias and switches. That run first
-checks that the kit's res_high_po makes thermal noise: at both sizes used here its noise density is 4kTR within
-0.1 % at tt, ss_cold and ff_hot.
+estimate from .noise with the DAC held in each phase. They come from a `make noise` run of 2026-12-26
+(bench/extra/noise.toml) on the drawn design, with every block extracted. That run first checks that the kit's
+res_high_po makes thermal noise: at both sizes used here its noise density is 4kTR within 0.1 % at tt, ss_cold and
+ff_hot.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| OUT noise held in amplify at code 128, 1 kHz to 100 MHz | 281 uV | 252 uV | 327 uV |
-| same, above 100 MHz | 76 uV | 76 uV | 84 uV |
-| noise on S in reset, sampled when PH1E opens | 194 uV | 167 uV | 228 uV |
-| sampled noise at OUT, times the noise gain of 2.05 | 397 uV | 340 uV | 471 uV |
-| total at OUT, rms sum of the two phases | 0.124 LSB | 0.108 LSB | 0.147 LSB |
+| OUT noise held in amplify at code 128, 1 kHz to 100 MHz | 275 uV | 247 uV | 320 uV |
+| same, above 100 MHz | 74 uV | 74 uV | 82 uV |
+| noise on S in reset, sampled when PH1E opens | 190 uV | 164 uV | 223 uV |
+| sampled noise at OUT, times the noise gain of 2.05 | 389 uV | 334 uV | 460 uV |
+| total at OUT, rms sum of the two phases | 0.122 LSB | 0.106 LSB | 0.143 LSB |
 
 The kT/C noise of C_F alone would be about 40 uV. The reset figure is larger because the op-amp's own noise, over
-its unity-gain bandwidth (12.7 MHz at tt in the reset loop, pm bench of the CI run), is sampled with it. A load that
+its unity-gain bandwidth (12.4 MHz at tt in the reset loop, pm bench of the `make plots` run), is sampled with it. A load that
 samples OUT through its own bandwidth sees less of the amplify share.
 
 ## Open items
