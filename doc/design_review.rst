@@ -173,8 +173,10 @@ their figures are in the README and doc/datasheet.md.
      - serious
      - When the bias is drawn, the start-up fault moves to the bias's layout script with the layout built again,
        and the bias labels VN and VP on metal.
-     - Not built yet: the bias is not drawn, so the fault still patches the schematic (tests/faults/startup_open.patch,
-       caught by startup_1us). Listed in signoff/pending under the drawn blocks.
+     - The bias is drawn by layout/jarcap_bias.tcl, which labels VN, VP, VC, N1S, N2S, OC and SU on metal, and
+       every whole-DAC bench simulates it extracted. The planted fault tests/faults/startup_open.patch leaves Nsu's
+       drain strap to VP out of that script, and the fault's copy builds the layout again (build = "make layout"):
+       caught by startup_1us at every corner in the final CI run (no ratio, the bias stays off after the ramp).
    * - DR18
      - A macro configuration that lists no cell checks nothing: DRC, LVS and extraction read N/A, the verdict still
        passes, and function would run the included schematics. Without a locked limits file of its name the lock
@@ -200,15 +202,17 @@ their figures are in the README and doc/datasheet.md.
        4 deg of reset phase margin.
      - moderate
      - Every res_high_po is written at a width that the generator draws, with its length scaled to keep its value.
-     - pm, settle, psrr and code128 in CI on the changed schematic; the resistances before and after are in
-       doc/design_notes.md.
+     - pm, settle, psrr and code128 in CI on the changed schematic, and since the op-amp was drawn on its
+       extraction; LVS of the drawn op-amp and bias matches every res_high_po on size (signoff/jarcap_opamp.toml and
+       jarcap_bias.toml in the final CI run). The resistances before and after are in doc/design_notes.md.
    * - DR21
      - Power-down pulls nets inside the op-amp and the bias, so adding it after those blocks are drawn would change
        their ports and layouts and void their LVS.
      - moderate
      - The power-down devices and ports are in the schematics before the blocks are drawn.
-     - wake and pd_current on the schematic in CI (rows wake_error and pd_current); LVS of the drawn blocks when they
-       are drawn.
+     - wake and pd_current in CI on the extracted blocks (rows wake_error and pd_current); LVS of the drawn op-amp,
+       bias and switches matches their schematics with the power-down devices (signoff/jarcap_opamp.toml,
+       jarcap_bias.toml and jarcap_switches.toml, SIGNOFF PASS in the final CI run).
    * - DR22
      - The model sat above the transistors by up to 0.30 mV at ff_hot, growing with the code, because the ramp bias
        returns its current into VREFN through the 1 kOhm source and lifts the pin by 0.15 to 0.31 mV.

@@ -6,10 +6,10 @@ settle and seq_gaps, and the power-down benches wake, wake_skew and pd_current, 
 The runs simulate the drawn op-amp, bias, switches and array, each extracted from its GDS in build/gds/, and the
 routed sequencer with its wake count emptied by RST_N (build/flow/jarcap_seq.spice, each net's wire capacitance from
 the flow), whose kit cells and the benches' drivers are extracted from the kit's own layout. The figures below are
-from one `make crossings` run of 2026-12-26 on the design of commit 55dc287, made with the sign-off options of
+from one `make crossings` run of 2026-12-26 on the design of commit b0771a9, made with the sign-off options of
 signoff/jarcap.toml (the 1 TOhm node shunt and the raised operating-point iteration limit), KLU in the decks that
 run the routed sequencer, settle apart, and function's relative tolerance of 1e-3 (function is not among these
-benches). No operating point fell back to a transient one, and 5 of the 49 converged by gmin stepping.
+benches). No operating point fell back to a transient one, and 28 of the 49 converged by gmin stepping.
 
 ## Crossings
 
@@ -57,8 +57,8 @@ for scale.
 
 | crossing | bench | figure | value | limit | result |
 |---|---|---|---|---|---|
-| ss_hot | settle | t_settle_ns | 286.9 ns | at most 450 ns | met |
-| ss_hot | settle | s_min_mv | 132.7 mV | at least 50 mV | met |
+| ss_hot | settle | t_settle_ns | 286.8 ns | at most 450 ns | met |
+| ss_hot | settle | s_min_mv | 132.6 mV | at least 50 mV | met |
 | ss_hot | pm | pm_reset_deg | 69.3 deg | at least 55 deg | met |
 | ss_hot | pm | pm_amplify_deg | 92.9 deg | at least 55 deg | met |
 | ss_hot | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
@@ -66,14 +66,14 @@ for scale.
 | ss_hot | seq_gaps | gap_min_ns | 6.72 ns | at least 2 ns | met |
 | ss_hot | seq_gaps | sel_errors | 0 | 0 | met |
 | ss_hot | pd_current | pd_current_ua | 0.186 uA | at most 1 uA | met |
-| ss_hot | wake | wake_err_lsb | 0.080 LSB | within 0.5 LSB | met |
+| ss_hot | wake | wake_err_lsb | -0.004 LSB | within 0.5 LSB | met |
 | ss_hot | wake | wake_bias_ns | 807 ns | printed | printed |
 | ss_hot | wake | wake_margin_ns | 2745 ns | at least 1000 ns | met |
-| ss_hot | wake_skew | wake_err_lsb | 0.080 LSB | within 0.5 LSB | met |
+| ss_hot | wake_skew | wake_err_lsb | -0.004 LSB | within 0.5 LSB | met |
 | ss_hot | wake_skew | wake_bias_ns | 802 ns | printed | printed |
 | ss_hot | wake_skew | wake_margin_ns | 3044 ns | at least 1000 ns | met |
 | ff_cold | settle | t_settle_ns | 194.1 ns | at most 450 ns | met |
-| ff_cold | settle | s_min_mv | 91.9 mV | at least 50 mV | met |
+| ff_cold | settle | s_min_mv | 91.8 mV | at least 50 mV | met |
 | ff_cold | pm | pm_reset_deg | 69.9 deg | at least 55 deg | met |
 | ff_cold | pm | pm_amplify_deg | 91.8 deg | at least 55 deg | met |
 | ff_cold | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
@@ -81,14 +81,14 @@ for scale.
 | ff_cold | seq_gaps | gap_min_ns | 3.05 ns | at least 2 ns | met |
 | ff_cold | seq_gaps | sel_errors | 0 | 0 | met |
 | ff_cold | pd_current | pd_current_ua | 0.313 uA | at most 1 uA | met |
-| ff_cold | wake | wake_err_lsb | 0.217 LSB | within 0.5 LSB | met |
+| ff_cold | wake | wake_err_lsb | 0.072 LSB | within 0.5 LSB | met |
 | ff_cold | wake | wake_bias_ns | 758 ns | printed | printed |
 | ff_cold | wake | wake_margin_ns | 2794 ns | at least 1000 ns | met |
-| ff_cold | wake_skew | wake_err_lsb | 0.217 LSB | within 0.5 LSB | met |
+| ff_cold | wake_skew | wake_err_lsb | 0.072 LSB | within 0.5 LSB | met |
 | ff_cold | wake_skew | wake_bias_ns | 760 ns | printed | printed |
 | ff_cold | wake_skew | wake_margin_ns | 3059 ns | at least 1000 ns | met |
 | ff_hot_low | settle | t_settle_ns | 173.2 ns | at most 450 ns | met |
-| ff_hot_low | settle | s_min_mv | 113.4 mV | at least 50 mV | met |
+| ff_hot_low | settle | s_min_mv | 113.3 mV | at least 50 mV | met |
 | ff_hot_low | pm | pm_reset_deg | 63.0 deg | at least 55 deg | met |
 | ff_hot_low | pm | pm_amplify_deg | 87.0 deg | at least 55 deg | met |
 | ff_hot_low | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
@@ -96,14 +96,14 @@ for scale.
 | ff_hot_low | seq_gaps | gap_min_ns | 4.79 ns | at least 2 ns | met |
 | ff_hot_low | seq_gaps | sel_errors | 0 | 0 | met |
 | ff_hot_low | pd_current | pd_current_ua | 0.427 uA | at most 1 uA | met |
-| ff_hot_low | wake | wake_err_lsb | 0.093 LSB | within 0.5 LSB | met |
+| ff_hot_low | wake | wake_err_lsb | -0.027 LSB | within 0.5 LSB | met |
 | ff_hot_low | wake | wake_bias_ns | 650 ns | printed | printed |
 | ff_hot_low | wake | wake_margin_ns | 2902 ns | at least 1000 ns | met |
-| ff_hot_low | wake_skew | wake_err_lsb | 0.093 LSB | within 0.5 LSB | met |
+| ff_hot_low | wake_skew | wake_err_lsb | -0.027 LSB | within 0.5 LSB | met |
 | ff_hot_low | wake_skew | wake_bias_ns | 653 ns | printed | printed |
 | ff_hot_low | wake_skew | wake_margin_ns | 3162 ns | at least 1000 ns | met |
 | ss_rc_low | settle | t_settle_ns | 198.5 ns | at most 450 ns | met |
-| ss_rc_low | settle | s_min_mv | 110.8 mV | at least 50 mV | met |
+| ss_rc_low | settle | s_min_mv | 110.7 mV | at least 50 mV | met |
 | ss_rc_low | pm | pm_reset_deg | 65.5 deg | at least 55 deg | met |
 | ss_rc_low | pm | pm_amplify_deg | 89.8 deg | at least 55 deg | met |
 | ss_rc_low | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
@@ -111,14 +111,14 @@ for scale.
 | ss_rc_low | seq_gaps | gap_min_ns | 5.31 ns | at least 2 ns | met |
 | ss_rc_low | seq_gaps | sel_errors | 0 | 0 | met |
 | ss_rc_low | pd_current | pd_current_ua | 0.272 uA | at most 1 uA | met |
-| ss_rc_low | wake | wake_err_lsb | 0.160 LSB | within 0.5 LSB | met |
-| ss_rc_low | wake | wake_bias_ns | 672 ns | printed | printed |
-| ss_rc_low | wake | wake_margin_ns | 2880 ns | at least 1000 ns | met |
-| ss_rc_low | wake_skew | wake_err_lsb | 0.160 LSB | within 0.5 LSB | met |
+| ss_rc_low | wake | wake_err_lsb | 0.026 LSB | within 0.5 LSB | met |
+| ss_rc_low | wake | wake_bias_ns | 673 ns | printed | printed |
+| ss_rc_low | wake | wake_margin_ns | 2879 ns | at least 1000 ns | met |
+| ss_rc_low | wake_skew | wake_err_lsb | 0.026 LSB | within 0.5 LSB | met |
 | ss_rc_low | wake_skew | wake_bias_ns | 674 ns | printed | printed |
-| ss_rc_low | wake_skew | wake_margin_ns | 3171 ns | at least 1000 ns | met |
+| ss_rc_low | wake_skew | wake_margin_ns | 3173 ns | at least 1000 ns | met |
 | ss_rc_low_fast | settle | t_settle_ns | 198.9 ns | at most 450 ns | met |
-| ss_rc_low_fast | settle | s_min_mv | 59.9 mV | at least 50 mV | met |
+| ss_rc_low_fast | settle | s_min_mv | 59.8 mV | at least 50 mV | met |
 | ss_rc_low_fast | pm | pm_reset_deg | 64.3 deg | at least 55 deg | met |
 | ss_rc_low_fast | pm | pm_amplify_deg | 88.5 deg | at least 55 deg | met |
 | ss_rc_low_fast | startup | iref_ratio_1us | 1.000 | 0.98 to 1.02 | met |
@@ -126,12 +126,12 @@ for scale.
 | ss_rc_low_fast | seq_gaps | gap_min_ns | 4.46 ns | at least 2 ns | met |
 | ss_rc_low_fast | seq_gaps | sel_errors | 0 | 0 | met |
 | ss_rc_low_fast | pd_current | pd_current_ua | 0.342 uA | at most 1 uA | met |
-| ss_rc_low_fast | wake | wake_err_lsb | 0.172 LSB | within 0.5 LSB | met |
+| ss_rc_low_fast | wake | wake_err_lsb | 0.026 LSB | within 0.5 LSB | met |
 | ss_rc_low_fast | wake | wake_bias_ns | 605 ns | printed | printed |
 | ss_rc_low_fast | wake | wake_margin_ns | 2947 ns | at least 1000 ns | met |
-| ss_rc_low_fast | wake_skew | wake_err_lsb | 0.172 LSB | within 0.5 LSB | met |
+| ss_rc_low_fast | wake_skew | wake_err_lsb | 0.026 LSB | within 0.5 LSB | met |
 | ss_rc_low_fast | wake_skew | wake_bias_ns | 606 ns | printed | printed |
-| ss_rc_low_fast | wake_skew | wake_margin_ns | 3220 ns | at least 1000 ns | met |
+| ss_rc_low_fast | wake_skew | wake_margin_ns | 3216 ns | at least 1000 ns | met |
 | ff_rc_high | settle | t_settle_ns | 240.6 ns | at most 450 ns | met |
 | ff_rc_high | settle | s_min_mv | 111.5 mV | at least 50 mV | met |
 | ff_rc_high | pm | pm_reset_deg | 72.4 deg | at least 55 deg | met |
@@ -141,11 +141,11 @@ for scale.
 | ff_rc_high | seq_gaps | gap_min_ns | 3.82 ns | at least 2 ns | met |
 | ff_rc_high | seq_gaps | sel_errors | 0 | 0 | met |
 | ff_rc_high | pd_current | pd_current_ua | 0.207 uA | at most 1 uA | met |
-| ff_rc_high | wake | wake_err_lsb | 0.119 LSB | within 0.5 LSB | met |
+| ff_rc_high | wake | wake_err_lsb | 0.027 LSB | within 0.5 LSB | met |
 | ff_rc_high | wake | wake_bias_ns | 628 ns | printed | printed |
 | ff_rc_high | wake | wake_margin_ns | 2924 ns | at least 1000 ns | met |
-| ff_rc_high | wake_skew | wake_err_lsb | 0.119 LSB | within 0.5 LSB | met |
-| ff_rc_high | wake_skew | wake_bias_ns | 631 ns | printed | printed |
+| ff_rc_high | wake_skew | wake_err_lsb | 0.027 LSB | within 0.5 LSB | met |
+| ff_rc_high | wake_skew | wake_bias_ns | 628 ns | printed | printed |
 | ff_rc_high | wake_skew | wake_margin_ns | 3198 ns | at least 1000 ns | met |
 | ff_rc_high_slow | settle | t_settle_ns | 285.1 ns | at most 450 ns | met |
 | ff_rc_high_slow | settle | s_min_mv | 160.8 mV | at least 50 mV | met |
@@ -156,12 +156,12 @@ for scale.
 | ff_rc_high_slow | seq_gaps | gap_min_ns | 5.18 ns | at least 2 ns | met |
 | ff_rc_high_slow | seq_gaps | sel_errors | 0 | 0 | met |
 | ff_rc_high_slow | pd_current | pd_current_ua | 0.158 uA | at most 1 uA | met |
-| ff_rc_high_slow | wake | wake_err_lsb | 0.122 LSB | within 0.5 LSB | met |
-| ff_rc_high_slow | wake | wake_bias_ns | 736 ns | printed | printed |
+| ff_rc_high_slow | wake | wake_err_lsb | 0.037 LSB | within 0.5 LSB | met |
+| ff_rc_high_slow | wake | wake_bias_ns | 735 ns | printed | printed |
 | ff_rc_high_slow | wake | wake_margin_ns | 2816 ns | at least 1000 ns | met |
-| ff_rc_high_slow | wake_skew | wake_err_lsb | 0.122 LSB | within 0.5 LSB | met |
-| ff_rc_high_slow | wake_skew | wake_bias_ns | 732 ns | printed | printed |
-| ff_rc_high_slow | wake_skew | wake_margin_ns | 3116 ns | at least 1000 ns | met |
+| ff_rc_high_slow | wake_skew | wake_err_lsb | 0.037 LSB | within 0.5 LSB | met |
+| ff_rc_high_slow | wake_skew | wake_bias_ns | 736 ns | printed | printed |
+| ff_rc_high_slow | wake_skew | wake_margin_ns | 3115 ns | at least 1000 ns | met |
 
 ## Reading the results
 
@@ -170,19 +170,19 @@ The shortest phase gap is 3.05 ns at ff_cold, between the falls of PH1E and PH1.
 simulated from their netlists, and the extracted cells' inner wiring slows the delay chains. Every SELP and SELN
 level agreed with D in every amplify at every crossing.
 
-The lowest S in amplify is 59.9 mV at ss_rc_low_fast. The ramp current comes from a res_high_po from VDD, so it is
+The lowest S in amplify is 59.8 mV at ss_rc_low_fast. The ramp current comes from a res_high_po from VDD, so it is
 largest with low passives and a high supply, and the ones' plates fall fastest there whatever the transistors. The
 drawn switches add the wiring of each ramp net, whose charge the bit's plate takes in a step when its SELN switch
-closes, so S dips about 30 mV deeper than on the schematic (89.1 mV) and keeps 9.9 mV over the 50 mV that it must
+closes, so S dips about 30 mV deeper than on the schematic (89.1 mV) and keeps 9.8 mV over the 50 mV that it must
 hold (doc/design_notes.md, Block layout).
 
-Settling is longest at ss_hot (286.9 ns) and ff_rc_high_slow (285.1 ns). Both have high passives and the low
+Settling is longest at ss_hot (286.8 ns) and ff_rc_high_slow (285.1 ns). Both have high passives and the low
 supply, where the ramp current is lowest, and both leave more than 160 ns of margin. The reset margin is lowest at
 ff_hot_low (63.0 deg) and at the other low-passive crossings (64.3 and 65.5 deg), 8.0 deg or more over the row. The
 bias starts on both ramps at every crossing.
 
 The power-down current is largest at ff_hot_low (0.427 uA) and ss_rc_low_fast (0.342 uA), hot crossings where
 leakage adds to the ramp string, whose current follows the supply over the low passives. The wake error stays
-within 0.22 LSB at every crossing and release order, largest at ff_cold, and the bias settles within 2 % 605 to 807
+within 0.08 LSB at every crossing and release order, largest at ff_cold (0.072 LSB), and the bias settles within 2 % 605 to 807
 ns after PD falls, the slowest at ss_hot. The first amplify then comes at least 2745 ns later (ss_hot, PD released
 2 ns before RST_N), so the wake count of four rising edges keeps more than twice the 1 us of margin that it must.

@@ -276,15 +276,14 @@ samples OUT through its own bandwidth sees less of the amplify share.
 ## Open items
 
 The items not met or not built are listed in signoff/pending, which CI prints. At the run above every row is met
-and both configurations end in SIGNOFF PASS. The list holds only parts not built yet: the drawn op-amp, bias and
-switches with their own configurations, the start-up fault moved to the bias's layout, the assembled macro and the
+and every configuration ends in SIGNOFF PASS. The list holds only parts not built yet: the assembled macro and the
 10-bit split-array version. What the runs leave out:
 
-- The op-amp, bias and switches are schematics with junction areas and estimated wire loads; only the array is
-  drawn and extracted. signoff marks their rows "on the schematic" for that reason.
+- The four blocks are drawn and extracted one by one, but not yet placed together. The wiring between them keeps its
+  estimated loads in spice/jarcap_dac.spice, and the routed sequencer's wires carry the capacitance that the flow
+  gives each net.
 - The sign-off corners are tt, ss_cold and ff_hot. The crossings were run once outside CI with the short benches
-  (doc/crossings.md), and settle, pm and psrr took 20 seeds only outside CI (doc/mismatch.md). At the worst of those
-  seeds, settling at ss_cold leaves 124 ns to its 450 ns row.
+  (doc/crossings.md), and settle, pm and psrr took 20 seeds only outside CI (doc/mismatch.md).
 - Each wake bench starts one sleep from the operating point with PD high, which stands for a sleep long enough for
   every held node to settle, and holds its second sleep for 1.2 us (wake) or 0.95 us (wake_skew). The nodes that
   leakage moves over a sleep of milliseconds were shown only at block level, from runs that start the sleep with
@@ -292,3 +291,4 @@ switches with their own configurations, the start-up fault moved to the bias's l
 - RST_N released before PD is run only in the Icarus bench, because it starts the count at PD's release, as a
   release together does.
 - Noise is an estimate from .noise, not a periodic noise analysis.
+- Extraction is capacitance only, and neither antenna nor density rules are checked on the drawn blocks.
