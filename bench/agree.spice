@@ -5,6 +5,9 @@
 .include bench/harness.spice
 .include bench/phase_harness.spice
 
+* Solve at the relative tolerance of function, which halves the time steps at the phase edges
+.option reltol=1e-3
+
 * Supply
 Vdd vdd 0 {vdd}
 

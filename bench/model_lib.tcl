@@ -131,8 +131,8 @@ proc model::measure {folder} {
         }
     }
     say [format "reference pins at %.6f V and %.6f V" [dict get $params vrefp] [dict get $params vrefn]]
-    if {[llength $vd] != 41} {
-        fail "the op-amp sweep gave [llength $vd] points, not 41; see [file join $folder params.log]"
+    if {[llength $vd] != 21} {
+        fail "the op-amp sweep gave [llength $vd] points, not 21; see [file join $folder params.log]"
     }
     set previous -1
     foreach point $vd {

@@ -34,8 +34,10 @@ print param_c_b0 param_c_b1 param_c_b2 param_c_b3 param_c_b4 param_c_b5 param_c_
 print param_c_bt param_c_f param_c_p
 
 * Sweep OUT over the output range and hand over Vd at each point
+* Steps of 50 mV keep the model's linear interpolation within 1 uV of Vd at the points between, read from a
+* sweep in 25 mV steps at each sign-off corner, and halve the sweep's time.
 save v(out) v(inp) v(inn)
-dc vt 0.30 1.30 0.025
+dc vt 0.30 1.30 0.05
 let vd = v(inp) - v(inn)
 let point = 0
 let points = length(vd)

@@ -3,8 +3,9 @@
 .include build/flow/jarcap_seq.spice
 .include bench/harness.spice
 
-* Solve with KLU, which takes the sequencer's edges about 1.5 times faster than the default solver
-.option klu
+* Solve with KLU, which takes the sequencer's edges about 1.5 times faster than the default solver, at the
+* relative tolerance of function, which halves the time steps at the sequencer's edges
+.option klu reltol=1e-3
 
 * Supplies
 Vdd vdd 0 {vdd}

@@ -6,9 +6,9 @@ op-amp, bias and switch transistors and the MIM units of the array together. The
 routed sequencer (build/flow/jarcap_seq.spice, each net's wire capacitance from the flow) on the kit's cells
 extracted from the kit's own layout. Each of the 268 ramp source units of the switches is its own extracted device
 and takes its own draw. The figures below are from one `make mismatch` run of 2026-12-26 on the design of commit
-55dc287, with the sign-off options of signoff/jarcap.toml (the 1 TOhm node shunt, the raised operating-point
+b0771a9, with the sign-off options of signoff/jarcap.toml (the 1 TOhm node shunt, the raised operating-point
 iteration limit and the 200 us fallback operating point). settle, pm and psrr use the default solver. No operating
-point fell back to a transient one in this run, and 13 of the 69 converged by gmin stepping.
+point fell back to a transient one in this run, and 53 of the 69 converged by gmin stepping.
 
 ## Rows
 
@@ -51,10 +51,10 @@ Every row held at every seed.
 
 | seeds | corner | bench | figure | worst | spread | limit | result |
 |---|---|---|---|---|---|---|---|
-| 1 to 20 | ss_cold | settle | t_settle_ns | 316.7 ns (seed 6) | 278.7 to 316.7 ns | at most 450 ns | met |
-| 1 to 20 | ss_cold | settle | s_min_mv | 171.2 mV (seed 13) | 171.2 to 183.2 mV | at least 50 mV | met |
-| 1 to 20 | ff_hot | pm | pm_reset_deg | 63.4 deg (seed 10) | 63.4 to 66.2 deg | at least 55 deg | met |
-| 1 to 20 | ff_hot | pm | pm_amplify_deg | 86.9 deg (seed 12) | 86.9 to 88.3 deg | at least 55 deg | met |
+| 1 to 20 | ss_cold | settle | t_settle_ns | 314.6 ns (seed 2) | 278.0 to 314.6 ns | at most 450 ns | met |
+| 1 to 20 | ss_cold | settle | s_min_mv | 170.0 mV (seed 12) | 170.0 to 182.6 mV | at least 50 mV | met |
+| 1 to 20 | ff_hot | pm | pm_reset_deg | 63.4 deg (seed 10) | 63.4 to 66.1 deg | at least 55 deg | met |
+| 1 to 20 | ff_hot | pm | pm_amplify_deg | 87.0 deg (seed 12) | 87.0 to 88.3 deg | at least 55 deg | met |
 | 1 to 20 | ss_cold | psrr | psrr_10k_db | 56.9 dB (seed 17) | 56.9 to 59.0 dB | at least 50 dB | met |
 | 1 to 20 | ss_cold | psrr | psrr_1m_db | 45.06 dB (seed 17) | 45.06 to 45.65 dB | at least 15 dB | met |
 
@@ -63,39 +63,39 @@ and the rejection at ss_cold.
 
 | seed | t_settle_ns | s_min_mv | pm_reset_deg | pm_amplify_deg | psrr_10k_db | psrr_1m_db |
 |---|---|---|---|---|---|---|
-| 1 | 292.6 | 178.9 | 66.2 | 87.6 | 58.6 | 45.57 |
-| 2 | 291.4 | 176.8 | 65.1 | 87.8 | 58.4 | 45.61 |
-| 3 | 284.4 | 174.9 | 64.6 | 87.8 | 58.6 | 45.37 |
-| 4 | 278.7 | 171.9 | 64.9 | 88.3 | 58.7 | 45.35 |
-| 5 | 296.7 | 175.5 | 65.5 | 87.3 | 58.5 | 45.36 |
-| 6 | 316.7 | 178.8 | 64.9 | 87.9 | 58.4 | 45.40 |
-| 7 | 305.1 | 174.2 | 64.2 | 87.6 | 58.5 | 45.50 |
-| 8 | 301.7 | 176.1 | 64.1 | 87.0 | 58.3 | 45.49 |
-| 9 | 307.0 | 183.2 | 64.4 | 87.7 | 57.8 | 45.41 |
-| 10 | 301.3 | 178.4 | 63.4 | 87.4 | 57.1 | 45.50 |
-| 11 | 290.3 | 177.8 | 64.8 | 87.6 | 58.9 | 45.65 |
-| 12 | 309.7 | 175.9 | 64.2 | 86.9 | 58.7 | 45.43 |
-| 13 | 296.2 | 171.2 | 64.6 | 87.3 | 59.0 | 45.60 |
-| 14 | 290.7 | 174.6 | 63.9 | 87.7 | 59.0 | 45.54 |
-| 15 | 304.1 | 179.6 | 65.3 | 87.5 | 58.7 | 45.52 |
-| 16 | 306.4 | 176.8 | 64.0 | 87.0 | 57.2 | 45.10 |
-| 17 | 314.9 | 179.1 | 63.7 | 87.6 | 56.9 | 45.06 |
-| 18 | 304.6 | 182.9 | 64.9 | 87.7 | 58.2 | 45.36 |
-| 19 | 304.2 | 174.4 | 65.2 | 87.5 | 57.0 | 45.30 |
-| 20 | 310.8 | 182.5 | 64.4 | 87.8 | 56.9 | 45.13 |
+| 1 | 289.8 | 176.0 | 66.1 | 87.6 | 58.6 | 45.58 |
+| 2 | 314.6 | 172.7 | 65.2 | 87.8 | 58.4 | 45.61 |
+| 3 | 295.5 | 175.5 | 64.6 | 87.8 | 58.6 | 45.36 |
+| 4 | 291.5 | 173.8 | 64.8 | 88.3 | 58.7 | 45.37 |
+| 5 | 287.7 | 171.8 | 65.5 | 87.3 | 58.5 | 45.37 |
+| 6 | 295.0 | 177.8 | 64.8 | 87.9 | 58.4 | 45.42 |
+| 7 | 284.9 | 174.2 | 64.2 | 87.6 | 58.5 | 45.50 |
+| 8 | 302.8 | 178.6 | 64.2 | 87.0 | 58.3 | 45.50 |
+| 9 | 300.0 | 182.6 | 64.5 | 87.7 | 57.8 | 45.41 |
+| 10 | 308.3 | 174.3 | 63.4 | 87.4 | 57.1 | 45.50 |
+| 11 | 302.8 | 176.0 | 64.8 | 87.6 | 58.9 | 45.65 |
+| 12 | 278.0 | 170.0 | 64.2 | 87.0 | 58.7 | 45.45 |
+| 13 | 310.1 | 171.0 | 64.7 | 87.3 | 59.0 | 45.59 |
+| 14 | 288.2 | 176.0 | 63.8 | 87.7 | 59.0 | 45.55 |
+| 15 | 299.8 | 178.2 | 65.2 | 87.5 | 58.7 | 45.50 |
+| 16 | 297.0 | 173.9 | 64.0 | 87.0 | 57.2 | 45.10 |
+| 17 | 303.7 | 178.1 | 63.7 | 87.6 | 56.9 | 45.06 |
+| 18 | 286.6 | 177.7 | 65.0 | 87.7 | 58.2 | 45.35 |
+| 19 | 309.5 | 176.3 | 65.2 | 87.5 | 57.0 | 45.30 |
+| 20 | 293.9 | 178.2 | 64.4 | 87.7 | 56.9 | 45.13 |
 
 The same command gave these figures without mismatch.
 
 | corner | t_settle_ns | s_min_mv | pm_reset_deg | pm_amplify_deg | psrr_10k_db | psrr_1m_db |
 |---|---|---|---|---|---|---|
-| tt | 192.1 | 113.2 | 69.6 | 91.8 | 63.7 | 47.94 |
-| ss_cold | 298.0 | 175.4 | 73.1 | 95.8 | 59.0 | 45.50 |
+| tt | 192.1 | 113.0 | 69.6 | 91.8 | 63.7 | 47.94 |
+| ss_cold | 297.9 | 175.4 | 73.1 | 95.8 | 59.0 | 45.50 |
 | ff_hot | 208.1 | 59.2 | 64.6 | 87.6 | 63.2 | 48.42 |
 
 ## Reading the results
 
-Settling spreads the most. Its seeds average 300.4 ns with a standard deviation of 10.1 ns, against 298.0 ns
-without mismatch. The worst seed (seed 6, 316.7 ns) leaves 133 ns of margin at ss_cold, more than the 100 ns that
+Settling spreads the most. Its seeds average 297.0 ns with a standard deviation of 9.7 ns, against 297.9 ns
+without mismatch. The worst seed (seed 2, 314.6 ns) leaves 135 ns of margin at ss_cold, more than the 100 ns that
 the settling budget of the plan keeps there. The slow seeds are not those with the lowest S.
 
 The spread comes from the ones' ramp, whose current sources now draw unit by unit. In the record before the blocks
@@ -103,7 +103,7 @@ were drawn, each bit's sources were one kit device written with m and took a sin
 spread with a standard deviation of 15.7 ns to a worst of 325.5 ns. Drawn as separate units, the 131 units of bit 7
 average their errors, so the spread shrank by about a third, as expected.
 
-The phase margins move by at most 1.6 deg from the run without mismatch, and the lowest reset margin is 8.4 deg
+The phase margins move by at most 1.5 deg from the run without mismatch, and the lowest reset margin is 8.4 deg
 above the row. PSRR at 10 kHz moves by at most 2.1 dB, and the worst seed keeps 6.9 dB over its row. PSRR at 1 MHz
 moves by less than 0.5 dB. Without mismatch it reads 45.5 dB at ss_cold with every block drawn, 2.1 dB under the
 47.6 dB of the schematic blocks, still 20 dB over the stretch row.
