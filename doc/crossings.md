@@ -8,8 +8,9 @@ routed sequencer with its wake count emptied by RST_N (build/flow/jarcap_seq.spi
 the flow), whose kit cells and the benches' drivers are extracted from the kit's own layout. The figures below are
 from one `make crossings` run of 2026-12-26 on the design of commit b0771a9, made with the sign-off options of
 signoff/jarcap.toml (the 1 TOhm node shunt and the raised operating-point iteration limit), KLU in the decks that
-run the routed sequencer, settle apart, and function's relative tolerance of 1e-3 (function is not among these
-benches). No operating point fell back to a transient one, and 28 of the 49 converged by gmin stepping.
+run the routed sequencer, settle apart. No operating point fell back to a transient one, and 28 of the 49 converged by gmin stepping. The wake
+benches and pd_current ran at the sign-off relative tolerance of 1e-4, before they moved to 1e-3, which moves their
+figures by at most 0.0013 LSB, 4 ns and 0.3 nA at the sign-off corners (doc/design_notes.md, Block layout).
 
 ## Crossings
 

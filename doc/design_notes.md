@@ -388,8 +388,9 @@ instance, as the drawn switches give them. Timed side by side before any block w
 signoff/jarcap.toml BENCH --corner tt`, both at once on the same machine), function took 235 s against 165 s with m,
 and a harness code128 run 9 to 10 s against 3 to 5 s. The first 2 us of the function deck, run alone with `rusage`,
 accepted the same 2,657 time points either way, and the matrix load grew from 31.4 s to 50.2 s, so the whole of the
-extra time is device evaluation. Function at ss_cold took 227 s. With the first drawn block (the bias) extracted in
-place, function took 229 s and a code128 run 6 to 7 s at tt.
+extra time is device evaluation. Function at ss_cold took 227 s. The op-amp, bias and switches were drawn at the
+same time, and the bias was extracted first. With it in place, function took 229 s and a code128 run 6 to 7 s at tt,
+which put function at ss_cold in CI near its 300 s, so function was the deck to give time back (below).
 
 **Function run time with every block drawn.** With all four blocks extracted, function took 272 s at tt, and the
 same deck alone with `rusage` spent its time in about 600 time steps in the 10 ns after each CLK edge, where the
@@ -407,6 +408,28 @@ top edge on metal3 0.7 um from the S lane, and when PH1E falls at the start of a
 (0.55 mV at 1.8 V by hand). The gate lane now runs on the far side of the OUT lane, which cuts the coupling to
 0.08 fF, and the channel charge reads 0.52 to 1.12 mV over the three corners (`signoff sim bench/extra/blocks.toml
 reset_switch`).
+
+**Kit cells from their layout.** With all four blocks drawn, signoff still marked every row "on the schematic",
+because the sequencer's and the benches' kit cells were simulated from the kit's netlists, which carry no wiring
+inside the cell. signoff/jarcap.toml now lists each kit cell that a deck uses with the kit's own layout, extracted
+like the blocks. seq_gaps at ff_hot then read 3.35 ns against 2.57 ns, because the extracted cells' inner wiring
+slows the delay chains, and function at tt moved by 0.002 LSB and took about 11 % longer (both `signoff sim` at one
+corner, with and without the cells listed, run side by side). The phase harness copies the routed sequencer's edge
+times, so they were measured again on the extracted cells (bench/extra/harness_edges.spice, `make harness`).
+
+**CI time with every block drawn.** The first whole CI run with every block and kit cell extracted (`.ci/run` in a
+fresh clone of f859cdb) passed every check but read 137.5 CPU-minutes against the plan's 110, and supply (306 s)
+and ripple (up to 304 s) ran over 300 s. The time went to the sequencer's edges, as in function, to the 268 ramp
+units in every core, and in the model to its servo sweep, whose every point with the drawn op-amp first spends its
+500 Newton iterations and then converges by gmin stepping. supply, ripple, the wake benches, pd_current and agree's
+transistor side now solve at function's relative tolerance of 1e-3. Each was run again at tt, ss_cold and ff_hot
+with `signoff sim` and compared with that CI run: the supply currents moved by at most 0.01 uA, ripple's figures by
+at most 6 uV, the wake errors by at most 0.0013 LSB and their times by at most 4 ns, and agree by at most 1.1 uV,
+in 40 to 55 % less time. The same tolerance moved settle's lowest S by up to 3.1 mV and seq_gaps' gaps by up to
+0.1 ns, and gave code128 no time back, so those decks keep 1e-4, as pm does. The model's servo sweep now steps OUT
+by 50 mV instead of 25 mV: linear interpolation between the 21 points stays within 0.9 uV of Vd at the points
+between them at every corner (read from the 41-point sweeps of that CI run), the model's DNL and INL moved by at
+most 0.00002 LSB at two seeds of each corner, and a model run takes about half as long.
 
 **Generator units in Magic.** The op-amp's first script read the generated devices' diffusion offsets in Magic's
 internal units and placed the devices about 36 um off, and with `units microns` set before a generator call the
