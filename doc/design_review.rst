@@ -193,9 +193,10 @@ their figures are in the README and doc/datasheet.md.
      - Every addition is budgeted, the wake run covers PD entry in amplify and the wake in one run per corner, and
        the CPU table counts every configuration in signoff/ and adds their wall-clock spans.
      - CPU table of the final CI run (doc/cpu_time.md), from tools/cpu_table.tcl, which reads one run folder for
-       every configuration in signoff/ and prints the wall-clock sum (tests/cpu_table.test). The final run took 140.4
-       CPU-minutes in 218 runs and 22 minutes from start to end on 8 cores; an earlier run of the same design on the same
-       machine took 159.2 and 25, with little room left under either limit.
+       every configuration in signoff/ and prints the wall-clock sum (tests/cpu_table.test). With the four blocks
+       drawn and their three new configurations, the final run took 97.0 CPU-minutes in 231 runs and 19 minutes from
+       start to end on 8 cores. The first run with every block drawn read 137.5, and the decks that gave time back are
+       in doc/design_notes.md (Block layout).
    * - DR20
      - The kit's Magic generator draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. The op-amp's Rf, Rsa,
        Rsb and Rz were written at w = 1, so a drawing at 1.41 um would be 29 % low, fail LVS on size and cost about
@@ -258,9 +259,9 @@ their figures are in the README and doc/datasheet.md.
      - No script of the project sets a wall-clock limit (signoff's own bench limit ends a hung run, and loops are
        bounded by count). code128 and agree's transistor side run on the phase harness, ripple is shortened (DR28),
        and the CPU table prints its longest run.
-     - CPU table of the final CI run (doc/cpu_time.md): 59.5 CPU-minutes in 222 runs, longest run 204 s (function at
-       ss_cold), in a fresh clone with an empty HOME. No script of the project calls timeout or sets a wall-clock
-       limit.
+     - CPU table of the final CI run (doc/cpu_time.md): 97.0 CPU-minutes in 231 runs with every block drawn, longest
+       run 224 s (function at ss_cold), in a fresh clone with an empty HOME. No script of the project calls timeout or
+       sets a wall-clock limit.
    * - DR27
      - On the phase harness no transistor row passes each data bit through the routed sequencer's port list and code
        register, and function's old codes held bits 1 to 5 equal, so a D1 and D2 swap in the routed netlist's port
@@ -277,8 +278,10 @@ their figures are in the README and doc/datasheet.md.
      - serious
      - ripple judges one amplify for each ripple timing, so each transient ends after it. The drawn-block budget is
        110 CPU-minutes, with one harness code128 run and one function run timed on the first extraction.
-     - ripple at every corner, 108 to 123 s a run in the final CI run against 410 to 431 s, with the same figures
-       within 0.01 mV; CPU table of the final CI run.
+     - ripple at every corner, one amplify a ripple timing. One harness code128 run and one function run were
+       timed with the schematic's ramp sources as separate devices and again with the first drawn block (the bias)
+       in place, and function was the deck that gave time back (doc/design_notes.md, Block layout). CPU table of the
+       final CI run: 97.0 CPU-minutes, longest run 224 s, code128 9 to 20 s a run.
    * - DR29
      - With a count that RST_N empties, measurements that take CLK falls by index time the wrong phase: settle would
        read 437 to 576 ns with early count edges, wake could raise PD in reset and pass, and ripple's and supply's

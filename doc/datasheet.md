@@ -37,8 +37,8 @@ the same at every code, so it is an offset and does not touch DNL or INL.
 
 The ones' bottom plates fall along a current-limited ramp rather than a step (doc/design_notes.md, Switches). A 1 V
 step at code 255 would pull S about 0.3 V below ground, where the off reset switch and the junctions on S conduct
-and take a code-dependent charge. The ramp keeps S above 50 mV: in the settle bench of the CI run of 2026-12-25
-(extracted array, code 255) S stays above 93 mV at every corner, and above 89.6 mV at the crossings
+and take a code-dependent charge. The ramp keeps S above 50 mV: in the settle bench of the CI run under Performance
+(code 255, every block extracted) S stays above 59 mV at every corner, and above 59.8 mV at the crossings
 (doc/crossings.md).
 
 ## Pins
@@ -97,11 +97,11 @@ and VREFN sits above its source by that current times the source impedance. VREF
 | pin | DC current into the pin, tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
 | VREFP | 0.03 nA | 0.03 nA | -0.07 nA | agree, extracted |
-| VREFN | -0.226 uA | -0.153 uA | -0.305 uA | agree, extracted |
+| VREFN | -0.226 uA | -0.153 uA | -0.298 uA | agree, extracted |
 
 The figures come from the operating point of the network held in amplify at code 255 that the agree bench of the CI
 run under Performance takes for the model, with each pin behind its 1 kOhm source. A negative current leaves the
-pin, so VREFN sits 0.15 to 0.31 mV above its source.
+pin, so VREFN sits 0.15 to 0.30 mV above its source.
 
 The model takes both pins at their DC levels, so the VREFN shift, which scales every code by (VREFP - VREFN), is in
 its figures (DR22 in doc/design_review.rst).
@@ -132,63 +132,72 @@ the stage needs no level shift and a code change near zero scale moves OUT by on
 
 Full scale is 0.300 + 255/256 x 1.0 = 1.296 V, which stays 0.32 V below the lowest supply of 1.62 V. The second
 stage's PMOS load needs about 0.15 V to stay in saturation, and the op-amp's gain, which sets the model's Vd(VOUT)
-curve, holds only while that load has some margin above it. In the model bench of the CI run of 2026-12-25 at tt
-without mismatch (schematic op-amp), Vd moves by 0.19 mV from OUT = 0.30 V to 1.30 V; the charge equation multiplies
+curve, holds only while that load has some margin above it. In the model bench of the CI run under Performance at
+tt without mismatch (extracted op-amp), Vd moves by 0.19 mV from OUT = 0.30 V to 1.30 V; the charge equation multiplies
 it by (C_F + C_arr + C_p)/C_F, about 2.04, which gives a gain error of about 0.4 mV at code 255.
 
 ## Performance
 
-The figures come from the CI run (`make test`, which runs `signoff run signoff/jarcap.toml` and
-`signoff run signoff/jarcap_array.toml`) started on 2026-12-26 at 01:49 UTC in a fresh clone of commit c4f425e.
-The source column says where each comes from: "extracted" is the whole DAC on transistors with the extracted array,
-the schematic op-amp, bias and switches (with junction areas and estimated wire loads) and the routed sequencer on
-the kit's transistor-level cells with its wire loads from the flow. "phase harness" puts the sequencer's own output
-cells in its place, driven from sources placed where it puts their inputs. "model" is the real-number model, with its parameters taken in the same run from the
-extracted array and the schematic op-amp. Mismatch rows give the range over 20 fixed seeds.
+The figures come from the CI run (`make test`, which runs `signoff run` on each configuration in signoff/) started
+on 2026-12-26 at 05:31 UTC in a fresh clone of commit 470b984. The source column says where each comes from:
+"extracted" is the whole DAC on transistors with the extracted op-amp, bias, switches and array, and the routed
+sequencer with its wire loads from the flow, on the kit's cells extracted from the kit's own layout. "phase harness"
+puts the sequencer's own output cells in its place, driven from sources placed where it puts their inputs. "model"
+is the real-number model, with its parameters taken in the same run from the extracted array, op-amp and bias.
+Mismatch rows give the range over 20 fixed seeds.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| function error, codes 0 1 15 51 85 127 128 255 | at most 1 LSB | 0.22 LSB | 0.15 LSB | 0.30 LSB | function, extracted |
-| error at code 255 | printed | 0.28 mV | 0.26 mV | 0.41 mV | function, extracted |
-| code-128 error after auto-zero, 20 seeds | within 3.9 mV | 0.14 to 0.54 mV | 0.06 to 0.48 mV | 0.33 to 0.74 mV | code128, phase harness, extracted |
-| op-amp offset before auto-zero, 20 seeds | printed | -3.0 to 1.1 mV | -2.5 to 1.7 mV | -4.1 to -0.4 mV | code128, phase harness, extracted |
+| function error, codes 0 1 15 51 85 127 128 255 | at most 1 LSB | 0.22 LSB | 0.16 LSB | 0.32 LSB | function, extracted |
+| error at code 255 | printed | 0.04 mV | 0.12 mV | 0.14 mV | function, extracted |
+| code-128 error after auto-zero, 20 seeds | within 3.9 mV | -0.02 to 0.45 mV | -0.07 to 0.37 mV | 0.16 to 0.63 mV | code128, phase harness, extracted |
+| op-amp offset before auto-zero, 20 seeds | printed | -5.9 to -0.1 mV | -5.4 to 0.4 mV | -7.3 to -1.1 mV | code128, phase harness, extracted |
 | DNL, worst of 20 seeds | at most 0.5 LSB | 0.097 LSB | 0.088 LSB | 0.109 LSB | model |
 | INL, worst of 20 seeds | at most 1 LSB (stretch 0.5) | 0.065 LSB | 0.056 LSB | 0.076 LSB | model |
 | DNL without mismatch | at most 0.5 LSB | 0.055 LSB | - | - | model |
-| model against transistors, codes 0 1 2 4 8 15 16 31 32 63 64 127 128 191 192 255 | within 1 mV | 0.006 mV | 0.129 mV | 0.001 mV | agree, model and extracted on the phase harness |
-| full-scale settling to 0.5 LSB, from the falling CLK edge | at most 450 ns | 187 ns | 291 ns | 192 ns | settle, extracted |
-| lowest S in amplify, code 255 | printed | 139 mV | 191 mV | 93 mV | settle, extracted |
-| phase margin, reset | at least 55 deg | 68.8 deg | 72.5 deg | 63.7 deg | pm, extracted |
-| phase margin, amplify (OUT 0.30 and 1.30 V) | at least 55 deg | 91.6 deg | 95.7 deg | 87.2 deg | pm, extracted |
-| bias start-up, 1 us and 1 ms ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup, schematic bias and op-amp |
-| PSRR at 10 kHz, lowest of codes 0 128 255 | at least 50 dB | 64.3 dB | 59.7 dB | 63.8 dB | psrr, extracted |
-| PSRR at 1 MHz, lowest of codes 0 128 255 | at least 15 dB (stretch 25) | 50.9 dB | 47.6 dB | 51.8 dB | psrr, extracted |
-| supply current, clocked | at most 350 uA | 177 uA | - | - | supply, extracted |
+| model against transistors, codes 0 1 2 4 8 15 16 31 32 63 64 127 128 191 192 255 | within 1 mV | 0.284 mV | 0.062 mV | 0.351 mV | agree, model and extracted on the phase harness |
+| full-scale settling to 0.5 LSB, from the falling CLK edge | at most 450 ns | 192 ns | 298 ns | 208 ns | settle, extracted |
+| lowest S in amplify, code 255 | printed | 113 mV | 175 mV | 59 mV | settle, extracted |
+| phase margin, reset | at least 55 deg | 69.6 deg | 73.1 deg | 64.6 deg | pm, extracted |
+| phase margin, amplify (OUT 0.30 and 1.30 V) | at least 55 deg | 91.8 deg | 95.8 deg | 87.6 deg | pm, extracted |
+| bias start-up, 1 us and 1 ms ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup, extracted |
+| PSRR at 10 kHz, lowest of codes 0 128 255 | at least 50 dB | 63.7 dB | 59.0 dB | 63.2 dB | psrr, extracted |
+| PSRR at 1 MHz, lowest of codes 0 128 255 | at least 15 dB (stretch 25) | 47.9 dB | 45.5 dB | 48.4 dB | psrr, extracted |
+| supply current, clocked | at most 350 uA | 178 uA | - | - | supply, extracted |
 | supply current with PD high, CLK running | at most 1 uA at tt | 0.23 uA | - | 0.60 uA | pd_current, extracted |
-| error at the end of the first amplify after the wake count, code 255, PD released 2 ns before RST_N and with it | within 0.5 LSB | 0.071 LSB | 0.069 LSB | 0.105 LSB | wake, extracted |
-| bias current within 2 % after PD falls, same releases | printed | 574 ns | 695 ns | 476 ns | wake, extracted |
-| from then to the first amplify, same releases | at least 1000 ns | 2978 ns | 2857 ns | 3075 ns | wake, extracted |
-| error at the end of the first amplify, RST_N released 250 and 500 ns after PD | within 0.5 LSB | 0.071 LSB | 0.069 LSB | 0.105 LSB | wake_skew, extracted |
-| bias current within 2 % after PD falls, same releases | printed | 574 ns | 698 ns | 477 ns | wake_skew, extracted |
-| from then to the first amplify, same releases | at least 1000 ns | 3274 ns | 3172 ns | 3329 ns | wake_skew, extracted |
-| OUT change at the end of amplify, 50 mVpp 1 MHz ripple | printed | 1.23 mV | 1.70 mV | 0.99 mV | ripple, extracted |
-| peak OUT change once settled, same ripple | printed | 2.18 mV | 2.62 mV | 1.92 mV | ripple, extracted |
-| smallest phase gap | at least 2 ns | 3.35 ns | 5.64 ns | 2.57 ns | seq_gaps, extracted |
-| SELP and SELN levels differing from D in amplify, codes 0x55 0x33 0x0F 0x80 | 0 | 0 | 0 | 0 | seq_gaps, routed sequencer |
+| error at the end of the first amplify after the wake count, code 255, PD released 2 ns before RST_N and with it | within 0.5 LSB | 0.011 LSB | 0.031 LSB | 0.036 LSB | wake, extracted |
+| bias current within 2 % after PD falls, same releases | printed | 645 ns | 834 ns | 539 ns | wake, extracted |
+| from then to the first amplify, same releases | at least 1000 ns | 2907 ns | 2718 ns | 3013 ns | wake, extracted |
+| error at the end of the first amplify, RST_N released 250 and 500 ns after PD | within 0.5 LSB | 0.011 LSB | 0.031 LSB | 0.036 LSB | wake_skew, extracted |
+| bias current within 2 % after PD falls, same releases | printed | 642 ns | 833 ns | 541 ns | wake_skew, extracted |
+| from then to the first amplify, same releases | at least 1000 ns | 3194 ns | 3036 ns | 3267 ns | wake_skew, extracted |
+| OUT change at the end of amplify, 50 mVpp 1 MHz ripple | printed | 1.63 mV | 2.07 mV | 1.41 mV | ripple, extracted |
+| peak OUT change once settled, same ripple | printed | 2.82 mV | 3.22 mV | 2.60 mV | ripple, extracted |
+| smallest phase gap | at least 2 ns | 4.45 ns | 7.75 ns | 3.35 ns | seq_gaps, extracted |
+| SELP and SELN levels differing from D in amplify, codes 0x55 0x33 0x0F 0x80 | 0 | 0 | 0 | 0 | seq_gaps, routed sequencer, extracted cells |
 | sequencer bench failures | 0 | 0 | - | - | logic, RTL around the model in Icarus |
 | unknown outputs after reset | 0 | 0 | - | - | logic, RTL in Icarus |
 | routing and antenna violations | 0 | 0 | - | - | flow, routed sequencer |
 | setup and hold slack, the flow's slow corner, 5 % derate | at least 0 ns | 300.13 and 0.80 ns | - | - | flow, routed sequencer |
 | setup and hold slack, the flow's fast corner, 5 % derate | at least 0 ns | 300.10 and 0.24 ns | - | - | flow, routed sequencer |
 | array DNL from charge ratios, 20 seeds | at most 0.5 LSB | 0.13 LSB | 0.12 LSB | 0.14 LSB | array, extracted array alone |
-| C_F against the bits and BT, minus one, 20 seeds | within 0.1 % | -0.069 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted array alone |
+| C_F against the bits and BT, minus one, 20 seeds | within 0.1 % | -0.068 to 0.006 % | -0.064 to 0.008 % | -0.073 to 0.003 % | array, extracted array alone |
+| phase margin in reset, drawn op-amp | at least 55 deg | 70.9 deg | 74.2 deg | 66.0 deg | pm, extracted op-amp, the other blocks from their schematics |
+| bias current after a 1 ms ramp over its on-state value, drawn bias | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup, extracted bias, op-amp schematic |
+| full-scale settling, drawn switches | at most 450 ns | 223 ns | 230 ns | 185 ns | settle, extracted switches, the other blocks from their schematics |
 
 A dash marks a row that runs once. Supply current and DNL without mismatch are rows at tt only. The logic bench and
 the reset test run in Icarus, where no transistor corner bears on them, and the flow routes once and times its own
 slow and fast corners, whose figures are in the tt column.
 
-The model rows take their parameters in the same run from the extracted array and the schematic op-amp at each
-corner and seed. The model's end-point gain error is -0.044 % and its offset error -0.001 mV at tt without mismatch,
+The last three rows come from each drawn block's own configuration, in which the other blocks are simulated from
+their schematics. With every block extracted, the reset phase margin at ff_hot reads 64.6 deg against 63.7 deg with
+the schematic op-amp, bias and switches, and PSRR at 1 MHz at ss_cold 45.5 dB against 47.6 dB. The model sits above
+the transistors by an amount that grows with the code (0.35 mV at code 255 at ff_hot), because the drawn switches
+couple OUT to S by 0.79 fF, which the model does not count in C_F (doc/design_notes.md, Block layout).
+
+The model rows take their parameters in the same run from the extracted array, op-amp and bias at each corner and
+seed. The model's end-point gain error is -0.044 % and its offset error -0.001 mV at tt without mismatch,
 of which -0.023 % is VREFN sitting 0.23 mV above its source (Reference inputs). The flow rows come from the kit's
 stock OpenROAD flow, which times its own slow and fast corners; the flow cannot time the phase gaps, which sit on
 combinational loops, so the seq_gaps bench simulates them on the routed netlist. The ripple bench puts VDD edges 20

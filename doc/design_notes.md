@@ -1,7 +1,7 @@
 # Design notes
 
 Each note records a design failure met while Jarcap was built, with its cause and the fix. Figures are from the
-schematic unless a note says that they come from the extracted array. Figures in the op-amp, bias and switch notes come from each block's own test decks at the corner named,
+schematic unless a note says that they come from the extracted array or the extracted blocks. Figures in the op-amp, bias and switch notes come from each block's own test decks at the corner named,
 which drive the block alone and are not kept in the project. Figures that name a sign-off bench (psrr, settle,
 function) come from that bench, run with `signoff sim` at the corner named or from a copy of its run deck changed as
 the note says. The sign-off figures of the finished design are in the README.
@@ -408,6 +408,12 @@ top edge on metal3 0.7 um from the S lane, and when PH1E falls at the start of a
 (0.55 mV at 1.8 V by hand). The gate lane now runs on the far side of the OUT lane, which cuts the coupling to
 0.08 fF, and the channel charge reads 0.52 to 1.12 mV over the three corners (`signoff sim bench/extra/blocks.toml
 reset_switch`).
+
+**Model against the drawn blocks.** With every block extracted, agree read 0.28 mV at tt and 0.35 mV at ff_hot
+against 0.006 and 0.001 mV before, and the difference grows in proportion to the code (0.18 mV at code 128, 0.35 mV
+at code 255 at ff_hot, the transistors below the model). The drawn switches couple OUT to S by 0.79 fF, which acts as
+part of C_F (0.033 % of it, about 0.33 mV at full scale), and the model takes C_F from the array alone. The row
+holds within its 1 mV, so the model was left as it is, and this gain term is named here and in the datasheet.
 
 **Kit cells from their layout.** With all four blocks drawn, signoff still marked every row "on the schematic",
 because the sequencer's and the benches' kit cells were simulated from the kit's netlists, which carry no wiring
