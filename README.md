@@ -106,7 +106,7 @@ writes build/gds/CELL.gds for all four. Every whole-DAC bench simulates the four
 only), and the kit's cells of the sequencer and the benches' drivers as extracted from the kit's own layout. Each
 block also has its own configuration, signoff/CELL.toml, which checks DRC with the kit's KLayout deck and Magic's full
 rules, LVS against the block's schematic, and one row on that block alone with the other blocks from their
-schematics.
+schematics. In the CI run above each of the four found no DRC error, matched in LVS and ended in SIGNOFF PASS.
 
 | block | script | size | area | row of its own configuration |
 |---|---|---|---|---|

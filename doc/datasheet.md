@@ -239,7 +239,8 @@ res_generic_nd and cap_mim_m3_1), and `make layout` writes build/gds/CELL.gds fo
 placed together in one macro. Every whole-DAC bench simulates them extracted (capacitance only), with the routed
 sequencer's kit cells extracted from the kit's own layout. Each block has its own sign-off configuration,
 signoff/CELL.toml, with DRC in the kit's KLayout deck and Magic's full rules, LVS against the block's schematic and
-one row on the block alone, in which the other blocks are simulated from their schematics.
+one row on the block alone, in which the other blocks are simulated from their schematics. In the CI run under
+Performance each of the four configurations found no DRC error, matched in LVS and ended in SIGNOFF PASS.
 
 | block | size | area | devices | matching and arrangement |
 |---|---|---|---|---|
