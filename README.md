@@ -91,8 +91,8 @@ The ripple bench puts VDD edges 20 ns before each phase ends in one run and 200 
 compares OUT 3 ns before CLK rises with a clean run in the same session, at the first amplify after the bench's
 reset. code128 and agree's transistor side run the analog core from a phase harness (bench/phase_harness.spice),
 which drives the routed sequencer's own output cells from sources placed where the routed sequencer puts their
-inputs. Without mismatch it agreed with the routed sequencer within 1 uV at every agree code and at code 128, at
-tt, ss_cold and ff_hot (doc/design_notes.md, Benches). The crossing corners and wider mismatch
+inputs. Without mismatch it agreed with the routed sequencer within 6 uV at every agree code and within 1 uV at
+code 128, at tt, ss_cold and ff_hot, with every block drawn (doc/design_notes.md, Benches). The crossing corners and wider mismatch
 runs, which CI does not make, are recorded in doc/crossings.md and doc/mismatch.md, and they met every limit. The
 datasheet, doc/datasheet.md, has the curves, the layout and the noise estimate. signoff/pending, which CI prints,
 lists no row that is missed, only the parts not built yet: the assembled macro and the 10-bit split-array version.

@@ -270,7 +270,11 @@ instead of 50 to 70 s, and agree's transistor run 33 to 41 s instead of 480 to 6
 runs. With mismatch the same seed draws differently on the harness, whose deck holds far fewer kit transistors
 than the routed one (the draws were not traced device by device), so code128's seed-by-seed figures moved (at tt,
 seeds 1 and 2 read 0.345 and 0.516 mV against 0.376 and 0.416 mV routed). The harness holds its edge times as numbers, so a new flow netlist needs
-`make harness` again and the times brought into step.
+`make harness` again and the times brought into step. With every block drawn and the kit cells extracted, the edge
+times were measured again and brought into step, and a `make harness` run of 2026-12-26 on commit 470b984 put every
+edge within 7 ps of them. Without mismatch the harness then agreed with the routed sequencer within 0.7 uV at code
+128, and within 1.4, 1.0 and 6.0 uV at the 16 agree codes at tt, ss_cold and ff_hot, against agree's transistor
+samples of the final CI run (agree at a relative tolerance of 1e-3, the routed run at 1e-4).
 
 **Ripple on one amplify (DR28).** ripple ran three 3 us transients in one session (410 to 431 s a run) and judged the
 second and third amplify of each. It now runs three 1.01 us transients from the bench start and judges the first
@@ -304,7 +308,7 @@ the model, pm, psrr and startup keep the default solver, as the noise decks keep
 breaks .noise. Every one of those KLU decks converged at the sign-off corners and at the crossings with KLU set for
 every deck.
 
-**CPU time on the phase harness (DR26, DR28).** The final CI run of this design read 59.5 CPU-minutes in 222 runs,
+**CPU time on the phase harness (DR26, DR28).** The final CI run of the design before the op-amp, bias and switches were drawn read 59.5 CPU-minutes in 222 runs,
 with no run over 204 s (function at ss_cold), against 140.4 CPU-minutes in 218 runs for the power-down design on a
 machine of the same kind (doc/cpu_time.md). code128 went from 2626 to 293 s and agree from 1585 to 130 s on the
 harness, ripple from 1270 to 348 s with one amplify a transient and KLU, and function from 770 to 584 s with KLU and
