@@ -115,7 +115,7 @@ schematics. In the CI run above each of the four found no DRC error, matched in 
 | bias | layout/jarcap_bias.tcl | 157.3 x 50.3 um | 7,911 um2 | bias_startup_1ms, current after a 1 ms ramp |
 | switches | layout/jarcap_switches.tcl | 214.1 x 97.5 um | 20,871 um2 | switches_settling, full-scale settling |
 
-The array places its 512 units and C_F in common centroid, one 2 x 2 um cap_mim_m3_1 at a time, on a grid of 16 by
+The array places its 512 units (C_F, the bits and BT) in common centroid, one 2 x 2 um cap_mim_m3_1 at a time, on a grid of 16 by
 32 units inside one ring of 100 dummies. C_F takes every other site in a checkerboard, each bit's units lie in row
 pairs mirrored about the centre, S runs on metal4 over its units, and each row's bottom-plate tracks run on metal2
 under the plates to metal3 buses at the right edge. The op-amp's input pair sits in its own n-well tied to TAIL, its
