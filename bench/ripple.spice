@@ -3,8 +3,8 @@ Jarcap supply ripple: 50 mVpp 1 MHz square on VDD at code 128
 .include build/flow/jarcap_seq.spice
 .include bench/harness.spice
 
-* Solve with KLU, which takes the sequencer's edges about 1.5 times faster than the default solver, at the
-* relative tolerance of function, which halves the time steps at the sequencer's edges
+* Solve with KLU, which takes the sequencer's edges about 1.5 times faster than the default solver, at
+* function's relative tolerance of 1e-3, which moved this deck's figures by a few uV or ns against 1e-4
 .option klu reltol=1e-3
 
 * Supply with ripple in series, edges 20 ns before each phase ends

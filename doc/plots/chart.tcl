@@ -2,7 +2,6 @@
 
 namespace eval chart {
     variable palette {#1f4e9a #c0392b #2e8b57}
-    variable muted #7f7f7f
 }
 
 # Print a progress line
@@ -119,7 +118,8 @@ proc chart::render {png script data {size {900 640}}} {
         error "chart: gnuplot is not on PATH"
     }
     file mkdir [file dirname [file normalize $png]]
-    set folder [file join [file dirname [file normalize $png]] .chart_[pid]]
+    set scratch [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $scratch jarcap_chart_[pid]]
     file mkdir $folder
     try {
         set paths {}
