@@ -194,7 +194,7 @@ their figures are in the README and doc/datasheet.md.
        the CPU table counts every configuration in signoff/ and adds their wall-clock spans.
      - CPU table of the final CI run (doc/cpu_time.md), from tools/cpu_table.tcl, which reads one run folder for
        every configuration in signoff/ and prints the wall-clock sum (tests/cpu_table.test). With the four blocks
-       drawn and their three new configurations, the final run took 97.0 CPU-minutes in 231 runs and 19 minutes from
+       drawn and their three new configurations, the final run took 86.5 CPU-minutes in 231 runs and 18 minutes from
        start to end on 8 cores. The first run with every block drawn read 137.5, and the decks that gave time back are
        in doc/design_notes.md (Block layout).
    * - DR20
@@ -259,8 +259,8 @@ their figures are in the README and doc/datasheet.md.
      - No script of the project sets a wall-clock limit (signoff's own bench limit ends a hung run, and loops are
        bounded by count). code128 and agree's transistor side run on the phase harness, ripple is shortened (DR28),
        and the CPU table prints its longest run.
-     - CPU table of the final CI run (doc/cpu_time.md): 97.0 CPU-minutes in 231 runs with every block drawn, longest
-       run 224 s (function at ss_cold), in a fresh clone with an empty HOME. No script of the project calls timeout or
+     - CPU table of the final CI run (doc/cpu_time.md): 86.5 CPU-minutes in 231 runs with every block drawn, longest
+       run 194 s (pm of the op-amp's own configuration at ss_cold), in a fresh clone with an empty HOME. No script of the project calls timeout or
        sets a wall-clock limit.
    * - DR27
      - On the phase harness no transistor row passes each data bit through the routed sequencer's port list and code
@@ -281,7 +281,7 @@ their figures are in the README and doc/datasheet.md.
      - ripple at every corner, one amplify a ripple timing. One harness code128 run and one function run were
        timed with the schematic's ramp sources as separate devices and again with the first drawn block (the bias)
        in place, and function was the deck that gave time back (doc/design_notes.md, Block layout). CPU table of the
-       final CI run: 97.0 CPU-minutes, longest run 224 s, code128 9 to 20 s a run.
+       final CI run: 86.5 CPU-minutes, longest run 194 s.
    * - DR29
      - With a count that RST_N empties, measurements that take CLK falls by index time the wrong phase: settle would
        read 437 to 576 ns with early count edges, wake could raise PD in reset and pass, and ripple's and supply's

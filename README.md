@@ -31,7 +31,7 @@ parasitic error.
 ## Results
 
 The figures below come from the run `make test` that CI makes (`signoff run` on each configuration in signoff/),
-started on 2026-12-26 at 05:31 UTC in a fresh clone of commit 470b984. Every configuration ended in SIGNOFF PASS,
+started on 2026-12-26 at 06:13 UTC in a fresh clone of commit 588209b. Every configuration ended in SIGNOFF PASS,
 and the five planted faults were caught. "extracted" is the whole DAC on transistors with the extracted op-amp, bias,
 switches and array, and the routed sequencer with its wire loads from the flow, on the kit's cells extracted from the
 kit's own layout. "model" is the real-number model with its parameters taken in the same run from the extracted

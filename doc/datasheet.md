@@ -139,7 +139,7 @@ it by (C_F + C_arr + C_p)/C_F, about 2.04, which gives a gain error of about 0.4
 ## Performance
 
 The figures come from the CI run (`make test`, which runs `signoff run` on each configuration in signoff/) started
-on 2026-12-26 at 05:31 UTC in a fresh clone of commit 470b984. The source column says where each comes from:
+on 2026-12-26 at 06:13 UTC in a fresh clone of commit 588209b. The source column says where each comes from:
 "extracted" is the whole DAC on transistors with the extracted op-amp, bias, switches and array, and the routed
 sequencer with its wire loads from the flow, on the kit's cells extracted from the kit's own layout. "phase harness"
 puts the sequencer's own output cells in its place, driven from sources placed where it puts their inputs. "model"

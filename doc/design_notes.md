@@ -274,7 +274,7 @@ seeds 1 and 2 read 0.345 and 0.516 mV against 0.376 and 0.416 mV routed). The ha
 times were measured again and brought into step, and a `make harness` run of 2026-12-26 on commit 470b984 put every
 edge within 7 ps of them. Without mismatch the harness then agreed with the routed sequencer within 0.7 uV at code
 128, and within 1.4, 1.0 and 6.0 uV at the 16 agree codes at tt, ss_cold and ff_hot, against agree's transistor
-samples of the final CI run (agree at a relative tolerance of 1e-3, the routed run at 1e-4).
+samples of the CI run of 470b984 (agree at a relative tolerance of 1e-3, the routed run at 1e-4).
 
 **Ripple on one amplify (DR28).** ripple ran three 3 us transients in one session (410 to 431 s a run) and judged the
 second and third amplify of each. It now runs three 1.01 us transients from the bench start and judges the first
@@ -439,7 +439,10 @@ in 40 to 55 % less time. The same tolerance moved settle's lowest S by up to 3.1
 0.1 ns, and gave code128 no time back, so those decks keep 1e-4, as pm does. The model's servo sweep now steps OUT
 by 50 mV instead of 25 mV: linear interpolation between the 21 points stays within 0.9 uV of Vd at the points
 between them at every corner (read from the 41-point sweeps of that CI run), the model's DNL and INL moved by at
-most 0.00002 LSB at two seeds of each corner, and a model run takes about half as long.
+most 0.00002 LSB at two seeds of each corner, and a model run takes about half as long. The next whole CI run
+(470b984) read 97.0 CPU-minutes with its longest run at 224 s (function at ss_cold), and the final one (588209b,
+which changed only comments and the chart helper) read 86.5 with its longest at 194 s, the spread of the machine
+itself.
 
 **Generator units in Magic.** The op-amp's first script read the generated devices' diffusion offsets in Magic's
 internal units and placed the devices about 36 um off, and with `units microns` set before a generator call the
