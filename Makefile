@@ -91,14 +91,14 @@ EXTRA_JOBS ?= 2
 # Run the short benches once at each crossing
 crossings: $(ROUTED_NETLIST) $(LAYOUT_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
-	set -o pipefail; signoff sim bench/extra/crossings.toml pm startup settle seq_gaps wake wake_skew pd_current \
+	set -o pipefail; signoff sim bench/extra/crossings.toml pm startup settle seq_gaps wake wake_skew pd_current psrr \
 	  --corner ss_hot,ff_cold,ff_hot_low,ss_rc_low,ss_rc_low_fast,ff_rc_high,ff_rc_high_slow \
 	  -j $(EXTRA_JOBS) --out $(EXTRA_DIR)/crossings 2>&1 | tee $(EXTRA_DIR)/crossings.log
 
-# Run settle, pm and psrr with 20 seeds at their worst corners
+# Run settle, pm, psrr and startup with 20 seeds at their worst corners
 mismatch: $(ROUTED_NETLIST) $(LAYOUT_GDS) | check-tools
 	@mkdir -p $(EXTRA_DIR)
-	set -o pipefail; signoff sim bench/extra/mismatch.toml settle pm psrr \
+	set -o pipefail; signoff sim bench/extra/mismatch.toml settle pm psrr startup \
 	  -j $(EXTRA_JOBS) --out $(EXTRA_DIR)/mismatch 2>&1 | tee $(EXTRA_DIR)/mismatch.log
 
 # Run code128 without mismatch and agree's transistor side on the routed sequencer, beside code128 on the phase

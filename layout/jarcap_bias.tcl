@@ -217,7 +217,7 @@ set well_top [expr {$pring_top + 0.3}]
 
 # Generate the devices before opening the top cell
 foreach size {
-    {nfet_01v8 10 4 4} {nfet_01v8 5 1 2} {nfet_01v8 1 4 1} {nfet_01v8 1 1 1}
+    {nfet_01v8 10 4 4} {nfet_01v8 5 1 2} {nfet_01v8 1 4 1} {nfet_01v8 4 1 1} {nfet_01v8 1 1 1}
     {nfet_01v8 0.42 0.15 1} {nfet_01v8 0.42 1 1}
     {pfet_01v8 10 4 2} {pfet_01v8 0.42 8 1} {pfet_01v8 0.42 0.15 1}
 } {
@@ -244,7 +244,7 @@ set row1_right [row $row_left $row1_base {
 # Place the cascodes, start-up and power-down NMOS
 set row2_right [row $row_left $row2_base {
     {XNc1 nfet_01v8 5 1 2} {XNc2 nfet_01v8 5 1 2} {XNoc nfet_01v8 5 1 2} {XNcd nfet_01v8 1 4 1}
-    {XNsk nfet_01v8 1 1 1} {XNsu nfet_01v8 1 1 1} {XNpd_inv nfet_01v8 0.42 0.15 1}
+    {XNsk nfet_01v8 4 1 1} {XNsu nfet_01v8 1 1 1} {XNpd_inv nfet_01v8 0.42 0.15 1}
     {XNpd_vn nfet_01v8 0.42 1 1} {XNpd_su nfet_01v8 0.42 0.15 1}
 }]
 

@@ -40,7 +40,7 @@ XPsu2 SUP2 VSS SUP1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 p
 XPsu3 SUP3 VSS SUP2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPsu4 SUP4 VSS SUP3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPsu5 SU VSS SUP4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNsk SU VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; small, so the start-up stays on until the reference is well up
+XNsk SU VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; W = 4 sinks at least 3 times the stack's current once the reference runs, and first overcomes the stack at 3 times the current where the loop regenerates
 XNsu VP SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; start-up device
 
 * Power-down

@@ -79,4 +79,25 @@ test measure-startup-10 {plot name of no run is refused} -body {
     measure::refused $result "no plot tran9" {iref_ratio_1us iref_ratio_1ms}
 } -result ok
 
+test measure-startup-11 {known start-up node levels, highest last} -body {
+    measure::expect [measure::run startup_ramps.spice] {
+        su_on_mv 20 1e-3 su_1us_mv 30 1e-3 su_1ms_mv 40 1e-3 su_max_mv 40 1e-3
+    }
+} -result ok
+
+test measure-startup-12 {highest start-up node level first} -body {
+    set result [measure::run startup_ramps.spice {{^\.param su_on=.*$} {.param su_on=700m su_1us=30m su_1ms=5m}}]
+    measure::expect $result {su_on_mv 700 1e-3 su_1ms_mv 5 1e-3 su_max_mv 700 1e-3}
+} -result ok
+
+test measure-startup-13 {highest start-up node level after the 1 us ramp} -body {
+    set result [measure::run startup_ramps.spice {{^\.param su_on=.*$} {.param su_on=5m su_1us=90m su_1ms=60m}}]
+    measure::expect $result {su_max_mv 90 1e-3}
+} -result ok
+
+test measure-startup-14 {missing start-up node is refused} -body {
+    set result [measure::run startup_ramps.spice {{^Xbias 0 startup_node} {Xnode 0 startup_node}}]
+    measure::refused $result "no start-up node voltage" {su_max_mv iref_ratio_1us iref_ratio_1ms}
+} -result ok
+
 cleanupTests

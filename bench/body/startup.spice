@@ -15,7 +15,7 @@ Cload out 0 2p
 .ic v(xbias.vn)={icvn} v(xbias.vp)={icvp}
 
 .control
-save i(vmeter) v(xbias.vn)
+save i(vmeter) v(xbias.vn) v(xbias.su)
 
 * Forced-on run
 echo "startup: forced-on run"

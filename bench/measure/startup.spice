@@ -35,6 +35,15 @@ foreach run $startup_on $startup_1us $startup_1ms
     quit 1
   end
   let average = charge / (startup_to - startup_from)
+
+  * Average the start-up node over the same window
+  let su_charge = 1e30
+  meas tran su_charge integ v(xbias.su) from=$&startup_from to=$&startup_to
+  if su_charge > 1e29
+    echo "startup: no start-up node voltage in plot $run"
+    quit 1
+  end
+  let su_average = su_charge / (startup_to - startup_from)
 end
 
 * Currents
@@ -47,6 +56,20 @@ let i_1ms_ua = i1ms * 1e6
 echo "i_on_ua = $&i_on_ua"
 echo "i_1us_ua = $&i_1us_ua"
 echo "i_1ms_ua = $&i_1ms_ua"
+
+* Start-up node in each window, and the highest of the three
+let su_mv = vector(3)
+let su_mv[0] = {$startup_on}.su_average * 1e3
+let su_mv[1] = {$startup_1us}.su_average * 1e3
+let su_mv[2] = {$startup_1ms}.su_average * 1e3
+let su_on_mv = su_mv[0]
+let su_1us_mv = su_mv[1]
+let su_1ms_mv = su_mv[2]
+let su_max_mv = vecmax(su_mv)
+echo "su_on_mv = $&su_on_mv"
+echo "su_1us_mv = $&su_1us_mv"
+echo "su_1ms_mv = $&su_1ms_mv"
+echo "su_max_mv = $&su_max_mv"
 
 * Ratios, only where both currents are real
 if (ion >= 2e-6) & (i1us >= 2e-6)
