@@ -8,6 +8,7 @@ A third reading, of the plan for power-down, the drawn op-amp, bias and switches
 DR17 to DR24. DR22 and DR23 come from one operating point each, and the others of that reading are estimates. A
 fourth reading, of a fresh-clone CI run on another machine and of the plan for the phase harness and the wake count,
 added DR25 to DR30. DR25 and DR26 come from runs of the landed design, and DR27 to DR30 are estimates.
+DR31 comes from runs of the drawn design.
 The figures in the failing-case column are the readers' hand estimates, not results of a run, except in DR10 and
 DR11, which come from runs of the schematic benches. The runs that cover each case are named in the last column, and
 their figures are in the README and doc/datasheet.md.
@@ -302,3 +303,8 @@ their figures are in the README and doc/datasheet.md.
        release of PD or RST_N, and the bench releases PD 2 ns before RST_N and the reverse.
      - logic bench (row logic_bench, 0 failures) and the planted fault tests/faults/wake_count_filled.patch, which
        restores the filled count and is caught by the logic bench.
+   * - DR31
+     - At 1.98 V, -40 C, Nsk let SU rise, so Nsu fed VP and PSRR at 10 kHz read 34.4 dB.
+     - serious
+     - Nsk widened from 1 to 4 um.
+     - rows psrr_10k_range and startup_branch_off, both ends of supply and temperature.

@@ -87,7 +87,7 @@ release sits 50 ns before a rising CLK edge, which gives the shortest wake count
 least 3.55 us after PD falls. Releasing RST_N before PD starts the count at PD's release, as a release together
 does, and is run in the Icarus bench. A sleep of milliseconds lets the inner nodes that power-down leaves floating drift by leakage, and doc/design_notes.md
 (Power-down) shows, from runs that start the sleep with those nodes at either rail, that the bias restarts within
-0.4 us at every corner, so none of them decides the first amplify.
+0.53 us at every corner, so none of them decides the first amplify.
 
 ## Reference inputs
 
@@ -208,8 +208,8 @@ make, are in doc/crossings.md and doc/mismatch.md.
 ## Curves
 
 Every curve is drawn with gnuplot by a committed script from the output of a run, and `make plots` makes those runs
-at tt and redraws them. The curves below are from the `make plots` run of 2026-12-26 on the drawn design, with every
-block extracted.
+at tt and redraws them. The curves below are from the `make plots` run of 2026-12-26 on the design of commit
+d3c8aed, with every block extracted.
 
 ![DNL and INL](jarcap_linearity.png)
 
@@ -267,7 +267,7 @@ The plots are drawn by doc/render_layout.py from the GDS files that `make layout
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise figures below are an
 estimate from .noise with the DAC held in each phase. They come from a `make noise` run of 2026-12-26
-(bench/extra/noise.toml) on the drawn design, with every block extracted. That run first checks that the kit's
+(bench/extra/noise.toml) on the design of commit d3c8aed, with every block extracted. That run first checks that the kit's
 res_high_po makes thermal noise: at both sizes used here its noise density is 4kTR within 0.1 % at tt, ss_cold and
 ff_hot.
 

@@ -71,6 +71,26 @@ bench/extra/blocks.toml block_current` at each corner (schematic bias and op-amp
   ss_cold (336.4 ns before), within the 450 ns row but 83 ns from it, less than the 100 ns margin that the plan's
   settling budget keeps without mismatch; and pm_reset down to 62.8 deg at ff_hot (67.8 deg before).
 
+**Start-up branch on at the high supply and low temperature (DR31).** With the drawn design, PSRR at 10 kHz read
+35.0, 35.5 and 34.4 dB at 1.98 V and -40 C with tt, ss and ff devices (rows psrr_10k_range, `signoff sim
+signoff/jarcap.toml psrr` on commit 8228e4d, every block extracted), against 58.6 dB or more at every other end of
+the supply and temperature ranges. The start-up sink Nsk (W/L 1/1, gate on VN) could not hold SU against the pull-up
+stack there, so SU sat at 662 to 775 mV (startup bench with the SU readout added, on the same design), Nsu fed VP,
+and the reference current, which the op-amp's offset follows, took on a supply-dependent part. In a scratch copy of
+the bias schematic with VN forced and Nsu cut, Nsk at 1/1 sinks only 0.23 to 0.77 uA at the operating point against
+0.15 to 0.47 uA from the stack, whose current triples from 1.62 to 1.98 V and is largest when cold. The startup rows
+still read 1.000, because the forced-on run carries the same branch current. The same scratch deck sized the sink
+against two margins at 1.62, 1.8 and 1.98 V and -40 and 27 C with tt, ss and ff devices and both passive corners, and
+at 125 C with tt and ss: its current over the stack's at the operating point, and the reference current at which it
+first overcomes the stack over the current at which the loop regenerates against its 1 MOhm shunt (below that current
+SU must stay high). W = 1, 2, 4 and 8 um give worst margins of 0.59 and 19, 1.5 and 7.1, 3.0 and 3.3, and 6.1 and
+1.6, so Nsk is now W/L 4/1 (W = 10 um once left ss_cold stuck at 0.15 uA on a 1 ms ramp, above). At ff and 125 C the
+forced sweep fell into the cascode bias's own off state and gave no curve, and there the startup rows stand for it.
+The startup bench now prints SU over each of its windows, and the row startup_branch_off holds it under 100 mV, where
+Nsu passes under 1 nA at ff and 125 C, at both ends of the supply and temperature ranges at every corner. On the old
+bias that row read 775 mV. With the wider sink it reads 10.9 mV at most, and PSRR at 10 kHz 58.6 dB at worst (ff,
+1.62 V, -40 C), both from `signoff sim signoff/jarcap.toml startup psrr` on the design of commit d3c8aed.
+
 **Initial conditions in the start-up deck.** `.ic` applies to every transient of a deck, so the forced-on values are
 parameters that the ramp runs set to 0 V. Vectors do not carry across `tran` plots, so the deck keeps its currents
 in control variables.
@@ -168,10 +188,10 @@ corners (bench/blocks/power_down.spice, schematic).
 **Nodes left to drift (DR24).** In power-down the ramp bias keeps vb biased, and VP, VN, SU, IBIAS, N1, OUT, S and F
 are held. The nodes left floating are VC, N1S, N2S and OC in the bias and TAIL, TAILM, SA, SB and D1 in the op-amp,
 which leakage moves over a sleep of milliseconds. bench/blocks/power_down_drift.spice starts a sleep with all of them
-at VSS in one run and at VDD in another, and releases PD after 2 us (`make blocks`, schematic bias, op-amp and
-switches). The bias current is within 2 % of its final value 0.25, 0.37 and 0.19 us after PD falls at tt, ss_cold
-and ff_hot from either rail (`make blocks` of 2026-12-25, with the sign-off options of the final design), and OUT in reset 3.65 us after PD falls (the earliest start of the first amplify) equals
-OUT at 8 us to 1 uV. The wake count therefore ends long after the last trace of the drift is gone, and the first
+at VSS in one run and at VDD in another, and releases PD after 2 us. The bias current is within 2 % of its final
+value 0.34, 0.52 and 0.24 us after PD falls at tt, ss_cold and ff_hot from either rail (`make blocks` of 2026-12-26
+on commit d3c8aed, every block extracted), and OUT in reset 3.65 us after PD falls (the earliest start of the first
+amplify) equals OUT at 8 us to 1 uV. The wake count therefore ends long after the last trace of the drift is gone, and the first
 amplify is decided by the reset that precedes it, which the wake bench measures.
 
 **Operating point at ss_cold.** With the wake register's set-and-clear flops held in set by RST_N, the operating
