@@ -134,15 +134,17 @@ doc/jarcap_bias.png and doc/jarcap_switches.png.
 | VREFP, VREFN | input | 1.3 V and 0.3 V references |
 | VCM | input | summing-node common mode, 0.3 V, equal to VREFN |
 | CLK | input | 1 MHz, reset phase while high, amplify while low |
-| RST_N | input | low: reset phase held with code 0, so OUT = VCM; empties the wake count |
+| RST_N | input | low: reset phase held with code 0, so OUT sits at VCM plus the op-amp's offset; empties the wake count |
 | PD | input | high: powered down, asynchronously to CLK, with OUT tied to VCM; empties the wake count |
 | D7..D0 | input | code, captured on the falling edge of CLK. Change D on the rising edge. Over its whole slew range at ss, 1.60 V, -40 C, the code flop's Liberty asks at most 3.0 ns of setup and 2.5 ns of hold to that edge. |
 | OUT | output | VREFN + code/256 x (VREFP - VREFN), valid at the end of amplify, into 2 pF |
 
 After the later of PD falling and RST_N rising, the sequencer holds reset for four rising CLK edges (the wake count)
 and starts amplify at the falling edge after the fourth, so the first amplify phase is always whole and the bias and
-the op-amp have time to start. PD and RST_N may be released in either order and with any skew. In power-down only
-the ramp bias on VREFN draws current (datasheet, Power-down).
+the op-amp have time to start. This holds once the supply is up. After VDD rises from 0 V, the ramp bias's vb
+charges on 7 pF through 3.8 MOhm (27 us), and the amplify phases fail until it has, with OUT far below its code's
+level. PD and RST_N may be released in either order and with any skew. In power-down only the ramp bias on VREFN
+draws current (datasheet, Power-down).
 
 ## Phases
 

@@ -51,7 +51,7 @@ and take a code-dependent charge. The ramp keeps S above 50 mV: in the settle be
 | VREFN | input | 0.3 V reference, through 1 kOhm |
 | VCM | input | summing-node common mode, 0.3 V, equal to VREFN, through 1 kOhm |
 | CLK | input | 1 MHz, 50 % duty. High: reset. Low: amplify |
-| RST_N | input | low holds the reset phase with code 0, so OUT = VCM, and empties the wake count |
+| RST_N | input | low holds the reset phase with code 0, so OUT sits at VCM plus the op-amp's offset, and empties the wake count |
 | PD | input | high powers the DAC down, asynchronously to CLK; OUT is then tied to VCM |
 | D7..D0 | input | code, captured on the falling edge of CLK |
 | OUT | output | VREFN + code/256 x (VREFP - VREFN), valid at the end of amplify, into a 2 pF load |
@@ -61,7 +61,9 @@ most 3.0 ns of setup and 2.5 ns of hold to the falling edge. The routed sequence
 200 ns of the rising edge, at the flow's slow and fast corners with a 5 % derate, and its slacks are in the
 performance table. After RST_N rises, the sequencer holds reset for four rising CLK edges (the wake count) and
 starts amplify at the next falling edge, so the first amplify phase is always whole. At 1 MHz the first amplify
-after a reset therefore starts 3.5 to 4.5 us after RST_N rises.
+after a reset therefore starts 3.5 to 4.5 us after RST_N rises. This holds once the supply is up. After VDD rises
+from 0 V, the ramp bias's vb charges on 7 pF through 3.8 MOhm (27 us), and the amplify phases fail until it has,
+with OUT far below its code's level.
 
 ## Power-down
 
