@@ -27,6 +27,10 @@ Xcode0 vdd jarcap_psrr_dut code=0 vset=0
 Xcode128 vdd jarcap_psrr_dut code=128 vset=0.5
 Xcode255 vdd jarcap_psrr_dut code=255 vset=0.99609375
 
+* Give the first Newton pass of the operating point its default 100 iterations, not the 1000 of the sign-off
+* options, because it never converges in the held cores and gmin stepping then does.
+.option itl1=100
+
 .control
 * Print the held levels at the operating point
 op
