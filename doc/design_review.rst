@@ -195,9 +195,10 @@ their figures are in the README and doc/datasheet.md.
        the CPU table counts every configuration in signoff/ and adds their wall-clock spans.
      - CPU table of the final CI run (doc/cpu_time.md), from tools/cpu_table.tcl, which reads one run folder for
        every configuration in signoff/ and prints the wall-clock sum (tests/cpu_table.test). With the four blocks
-       drawn and their three new configurations, the final run took 86.5 CPU-minutes in 231 runs and 18 minutes from
-       start to end on 8 cores. The first run with every block drawn read 137.5, and the decks that gave time back are
-       in doc/design_notes.md (Block layout).
+       drawn and their three new configurations, the run of 588209b took 86.5 CPU-minutes in 231 runs and 18 minutes
+       from start to end on 8 cores. The first run with every block drawn read 137.5, and the decks that gave time back
+       are in doc/design_notes.md (Block layout). The final run, of a452549 with the range rows of DR31, read 178.6
+       CPU-minutes in 255 runs on a slower machine, over the budget, and stands in signoff/pending.
    * - DR20
      - The kit's Magic generator draws res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. The op-amp's Rf, Rsa,
        Rsb and Rz were written at w = 1, so a drawing at 1.41 um would be 29 % low, fail LVS on size and cost about
@@ -260,9 +261,10 @@ their figures are in the README and doc/datasheet.md.
      - No script of the project sets a wall-clock limit (signoff's own bench limit ends a hung run, and loops are
        bounded by count). code128 and agree's transistor side run on the phase harness, ripple is shortened (DR28),
        and the CPU table prints its longest run.
-     - CPU table of the final CI run (doc/cpu_time.md): 86.5 CPU-minutes in 231 runs with every block drawn, longest
-       run 194 s (pm of the op-amp's own configuration at ss_cold), in a fresh clone with an empty HOME. No script of the project calls timeout or
-       sets a wall-clock limit.
+     - CPU table of the CI run of 588209b: 86.5 CPU-minutes in 231 runs with every block drawn, longest run 194 s, in
+       a fresh clone with an empty HOME. The final run (doc/cpu_time.md) read 178.6 CPU-minutes, longest run 368 s, on
+       a machine where unchanged decks ran 1.5 to 1.9 times longer, and the missed budget stands in signoff/pending.
+       No script of the project calls timeout or sets a wall-clock limit.
    * - DR27
      - On the phase harness no transistor row passes each data bit through the routed sequencer's port list and code
        register, and function's old codes held bits 1 to 5 equal, so a D1 and D2 swap in the routed netlist's port
@@ -282,7 +284,7 @@ their figures are in the README and doc/datasheet.md.
      - ripple at every corner, one amplify a ripple timing. One harness code128 run and one function run were
        timed with the schematic's ramp sources as separate devices and again with the first drawn block (the bias)
        in place, and function was the deck that gave time back (doc/design_notes.md, Block layout). CPU table of the
-       final CI run: 86.5 CPU-minutes, longest run 194 s.
+       CI run of 588209b: 86.5 CPU-minutes, longest run 194 s (the final run, on a slower machine: 178.6 and 368 s).
    * - DR29
      - With a count that RST_N empties, measurements that take CLK falls by index time the wrong phase: settle would
        read 437 to 576 ns with early count edges, wake could raise PD in reset and pass, and ripple's and supply's

@@ -141,7 +141,7 @@ it by (C_F + C_arr + C_p)/C_F, about 2.04, which gives a gain error of about 0.4
 ## Performance
 
 The figures come from the CI run (`make test`, which runs `signoff run` on each configuration in signoff/) started
-on 2026-12-26 at 06:13 UTC in a fresh clone of commit 588209b. The source column says where each comes from:
+on 2026-12-26 at 17:35 UTC in a fresh clone of commit a452549. The source column says where each comes from:
 "extracted" is the whole DAC on transistors with the extracted op-amp, bias, switches and array, and the routed
 sequencer with its wire loads from the flow, on the kit's cells extracted from the kit's own layout. "phase harness"
 puts the sequencer's own output cells in its place, driven from sources placed where it puts their inputs. "model"
@@ -165,14 +165,18 @@ Mismatch rows give the range over 20 fixed seeds.
 | bias start-up, 1 us and 1 ms ramps | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup, extracted |
 | PSRR at 10 kHz, lowest of codes 0 128 255 | at least 50 dB | 63.7 dB | 59.0 dB | 63.2 dB | psrr, extracted |
 | PSRR at 1 MHz, lowest of codes 0 128 255 | at least 15 dB (stretch 25) | 47.9 dB | 45.5 dB | 48.4 dB | psrr, extracted |
+| PSRR at 10 kHz at 1.62 and 1.98 V and -40 and 125 C, lowest of codes and ends | at least 50 dB | 59.1 dB | 59.0 dB | 58.6 dB | psrr, extracted |
+| PSRR at 1 MHz at the same ends | at least 15 dB | 46.5 dB | 45.5 dB | 47.3 dB | psrr, extracted |
+| bias start-up, 1 us and 1 ms ramps, at the same ends | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup, extracted |
+| start-up node SU with the reference running, at the same ends | at most 100 mV | 10.7 mV | 10.7 mV | 10.9 mV | startup, extracted |
 | supply current, clocked | at most 350 uA | 178 uA | - | - | supply, extracted |
 | supply current with PD high, CLK running | at most 1 uA at tt | 0.23 uA | - | 0.60 uA | pd_current, extracted |
 | error at the end of the first amplify after the wake count, code 255, PD released 2 ns before RST_N and with it | within 0.5 LSB | 0.011 LSB | 0.031 LSB | 0.036 LSB | wake, extracted |
-| bias current within 2 % after PD falls, same releases | printed | 645 ns | 834 ns | 539 ns | wake, extracted |
-| from then to the first amplify, same releases | at least 1000 ns | 2907 ns | 2718 ns | 3013 ns | wake, extracted |
-| error at the end of the first amplify, RST_N released 250 and 500 ns after PD | within 0.5 LSB | 0.011 LSB | 0.031 LSB | 0.036 LSB | wake_skew, extracted |
-| bias current within 2 % after PD falls, same releases | printed | 642 ns | 833 ns | 541 ns | wake_skew, extracted |
-| from then to the first amplify, same releases | at least 1000 ns | 3194 ns | 3036 ns | 3267 ns | wake_skew, extracted |
+| bias current within 2 % after PD falls, same releases | printed | 630 ns | 842 ns | 498 ns | wake, extracted |
+| from then to the first amplify, same releases | at least 1000 ns | 2922 ns | 2710 ns | 3054 ns | wake, extracted |
+| error at the end of the first amplify, RST_N released 250 and 500 ns after PD | within 0.5 LSB | 0.011 LSB | 0.032 LSB | 0.036 LSB | wake_skew, extracted |
+| bias current within 2 % after PD falls, same releases | printed | 627 ns | 845 ns | 496 ns | wake_skew, extracted |
+| from then to the first amplify, same releases | at least 1000 ns | 3211 ns | 3050 ns | 3322 ns | wake_skew, extracted |
 | OUT change at the end of amplify, 50 mVpp 1 MHz ripple | printed | 1.63 mV | 2.07 mV | 1.41 mV | ripple, extracted |
 | peak OUT change once settled, same ripple | printed | 2.82 mV | 3.22 mV | 2.60 mV | ripple, extracted |
 | smallest phase gap | at least 2 ns | 4.45 ns | 7.75 ns | 3.35 ns | seq_gaps, extracted |
@@ -190,7 +194,9 @@ Mismatch rows give the range over 20 fixed seeds.
 
 A dash marks a row that runs once. Supply current and DNL without mismatch are rows at tt only. The logic bench and
 the reset test run in Icarus, where no transistor corner bears on them, and the flow routes once and times its own
-slow and fast corners, whose figures are in the tt column.
+slow and fast corners, whose figures are in the tt column. The rows at 1.62 and 1.98 V and -40 and 125 C run psrr
+and startup at each corner's process and passives at all four ends of the supply and temperature ranges, and each
+column gives the worst of the four.
 
 The last three rows come from each drawn block's own configuration, in which the other blocks are simulated from
 their schematics. With every block extracted, the reset phase margin at ff_hot reads 64.6 deg against 63.7 deg with
@@ -288,14 +294,16 @@ samples OUT through its own bandwidth sees less of the amplify share.
 ## Open items
 
 The items not met or not built are listed in signoff/pending, which CI prints. At the run above every row is met
-and every configuration ends in SIGNOFF PASS. The list holds only parts not built yet: the assembled macro and the
-10-bit split-array version. What the runs leave out:
+and every configuration ends in SIGNOFF PASS. The list holds the parts not built yet, the assembled macro and the
+10-bit split-array version, and the plan's CI time, which this run missed on a slower machine (178.6 CPU-minutes
+against 110, longest run 368 s against 300 s, doc/cpu_time.md). What the runs leave out:
 
 - The four blocks are drawn and extracted one by one, but not yet placed together. The wiring between them keeps its
   estimated loads in spice/jarcap_dac.spice, and the routed sequencer's wires carry the capacitance that the flow
   gives each net.
-- The sign-off corners are tt, ss_cold and ff_hot. The crossings were run once outside CI with the short benches
-  (doc/crossings.md), and settle, pm and psrr took 20 seeds only outside CI (doc/mismatch.md).
+- The sign-off corners are tt, ss_cold and ff_hot, and psrr and startup also run at 1.62 and 1.98 V and -40 and
+  125 C with each corner's process and passives. The crossings were run once outside CI with the short benches and
+  psrr (doc/crossings.md), and settle, pm, psrr and startup took 20 seeds only outside CI (doc/mismatch.md).
 - Each wake bench starts one sleep from the operating point with PD high, which stands for a sleep long enough for
   every held node to settle, and holds its second sleep for 1.2 us (wake) or 0.95 us (wake_skew). The nodes that
   leakage moves over a sleep of milliseconds were shown only at block level, from runs that start the sleep with

@@ -296,6 +296,20 @@ edge within 7 ps of them. Without mismatch the harness then agreed with the rout
 128, and within 1.4, 1.0 and 6.0 uV at the 16 agree codes at tt, ss_cold and ff_hot, against agree's transistor
 samples of the CI run of 470b984 (agree at a relative tolerance of 1e-3, the routed run at 1e-4).
 
+**CI time with the range rows (DR31).** The rows that run psrr and startup at the ends of the supply and temperature
+ranges add 24 runs. The first whole CI run with them (commit 019289c) passed but read 150.3 CPU-minutes, and pm of
+the op-amp's own configuration took 669 s at ss_cold: with the schematic bias and the wider start-up sink, every
+stepping method of its operating point failed and ngspice fell back to a 200 us transient one, twice, which also
+left S unsettled behind its 1 GOhm in the amplify loops (pm_amplify_deg 93.9 against 95.8 deg). With the old sink
+the same deck had converged by source stepping. That configuration now sets gmin to 1e-10, and its first Newton pass
+converges, with pm_reset_deg unchanged to 0.001 deg. psrr and pm of the whole DAC never converge on the first Newton
+pass and finish by gmin stepping, so both decks now give that pass the default 100 iterations instead of the 1000 of
+the sign-off options, with the same figures in 445 s against 718 s (psrr, 15 runs) and 390 s against 595 s (pm),
+`signoff sim` beside that CI run. The final CI run (a452549) still read 178.6 CPU-minutes, longest run 368 s, because
+the machine ran the unchanged decks 15 to 43 % slower than an hour before (function 265 to 302 s against 228 to
+261 s), and 1.5 to 1.9 times slower than the machine of the 86.5 CPU-minute run of 588209b. The budget stands in
+signoff/pending. No further deck was shortened.
+
 **Ripple on one amplify (DR28).** ripple ran three 3 us transients in one session (410 to 431 s a run) and judged the
 second and third amplify of each. It now runs three 1.01 us transients from the bench start and judges the first
 amplify, from 500 ns to 1 us, in each. Every check stays: the measurement takes VDD and requires one ripple run to
